@@ -1,0 +1,264 @@
+crossvt7 cell_write bench: selected row with phase 1 at 60% and 150% of T1, and T2 at 60%
+.include $ROOT/spice/bitcell7t.sp
+.include $ROOT/spice/gates.sp
+
+* The first transient has a write from wlgen, which gives T1 and T2, and then two writes from the
+* bench sources, which give rowdec's delay from their edges. Three judged transients follow, each
+* with two writes, and .control sets their edges from those figures. The edges are altered only
+* between transients, because a PWL altered in a paused run loses its breakpoints.
+.param start=2n window=20n calibrate=26n edge=0.1n
+
+* Plain Newton never converges on this netlist and costs about a thousand iterations before the
+* fallback succeeds, so the operating point starts with gmin stepping.
+.option noopiter
+
+vvdd vdd 0 {vdd}
+
+* Write-path periphery of one column, equal to colleg's devices. The read mux is left out, since
+* it is off through a write and adds only its drain junction. The other 15 rows are one pass gate
+* per line with the drains of 15 separate cells, their far side at the worst level: low in the
+* selected columns, so the line that is held high leaks down, and high in the others, so the
+* floating lines stay up for the half-selected cells.
+.subckt writeleg bl blb preb wsel dl dlb far vdd vss
+xpbl bl preb vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xpblb blb preb vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xeq bl preb blb vdd sg13_lv_pmos w=0.15u l=0.13u
+xwm bl wsel dl vss sg13_lv_nmos w=2.0u l=0.13u
+xwmb blb wsel dlb vss sg13_lv_nmos w=2.0u l=0.13u
+xrows bl vss far vss sg13_lv_nmos w=12u l=0.13u ng=15 ad=4.08p as=4.08p pd=34.2u ps=34.2u
+xrowsb blb vss far vss sg13_lv_nmos w=9u l=0.13u ng=15 ad=3.06p as=3.06p pd=28.2u ps=28.2u
+xwbl bl vss cparasitic c=8f
+xwblb blb vss cparasitic c=8f
+.ends
+
+* selected row, bit b with select s in column 4b+s
+xc0 bl0 blb0 wl0 wlrb0 vdd 0 bitcell7t
+xc1 bl1 blb1 wl0 wlrb0 vdd 0 bitcell7t
+xc2 bl2 blb2 wl0 wlrb0 vdd 0 bitcell7t
+xc3 bl3 blb3 wl0 wlrb0 vdd 0 bitcell7t
+xc4 bl4 blb4 wl0 wlrb0 vdd 0 bitcell7t
+xc5 bl5 blb5 wl0 wlrb0 vdd 0 bitcell7t
+xc6 bl6 blb6 wl0 wlrb0 vdd 0 bitcell7t
+xc7 bl7 blb7 wl0 wlrb0 vdd 0 bitcell7t
+xc8 bl8 blb8 wl0 wlrb0 vdd 0 bitcell7t
+xc9 bl9 blb9 wl0 wlrb0 vdd 0 bitcell7t
+xc10 bl10 blb10 wl0 wlrb0 vdd 0 bitcell7t
+xc11 bl11 blb11 wl0 wlrb0 vdd 0 bitcell7t
+xc12 bl12 blb12 wl0 wlrb0 vdd 0 bitcell7t
+xc13 bl13 blb13 wl0 wlrb0 vdd 0 bitcell7t
+xc14 bl14 blb14 wl0 wlrb0 vdd 0 bitcell7t
+xc15 bl15 blb15 wl0 wlrb0 vdd 0 bitcell7t
+
+* write path, select 0 on and the others off
+xl0 bl0 blb0 preb wsel dl0 dlb0 0 vdd 0 writeleg
+xl1 bl1 blb1 preb 0 dl0 dlb0 vdd vdd 0 writeleg
+xl2 bl2 blb2 preb 0 dl0 dlb0 vdd vdd 0 writeleg
+xl3 bl3 blb3 preb 0 dl0 dlb0 vdd vdd 0 writeleg
+xl4 bl4 blb4 preb wsel dl1 dlb1 0 vdd 0 writeleg
+xl5 bl5 blb5 preb 0 dl1 dlb1 vdd vdd 0 writeleg
+xl6 bl6 blb6 preb 0 dl1 dlb1 vdd vdd 0 writeleg
+xl7 bl7 blb7 preb 0 dl1 dlb1 vdd vdd 0 writeleg
+xl8 bl8 blb8 preb wsel dl2 dlb2 0 vdd 0 writeleg
+xl9 bl9 blb9 preb 0 dl2 dlb2 vdd vdd 0 writeleg
+xl10 bl10 blb10 preb 0 dl2 dlb2 vdd vdd 0 writeleg
+xl11 bl11 blb11 preb 0 dl2 dlb2 vdd vdd 0 writeleg
+xl12 bl12 blb12 preb wsel dl3 dlb3 0 vdd 0 writeleg
+xl13 bl13 blb13 preb 0 dl3 dlb3 vdd vdd 0 writeleg
+xl14 bl14 blb14 preb 0 dl3 dlb3 vdd vdd 0 writeleg
+xl15 bl15 blb15 preb 0 dl3 dlb3 vdd vdd 0 writeleg
+
+* write drivers: the line of the written value is pulled low, the other held high
+* Each data line also carries the sense amplifier's precharge and isolation drains and its wire.
+xdl0 wen nd0 dl0 vdd vdd 0 nand2 wn=8u wp=1u
+xdlb0 wen d0 dlb0 vdd vdd 0 nand2 wn=8u wp=1u
+xdl1 wen nd1 dl1 vdd vdd 0 nand2 wn=8u wp=1u
+xdlb1 wen d1 dlb1 vdd vdd 0 nand2 wn=8u wp=1u
+xdl2 wen nd2 dl2 vdd vdd 0 nand2 wn=8u wp=1u
+xdlb2 wen d2 dlb2 vdd vdd 0 nand2 wn=8u wp=1u
+xdl3 wen nd3 dl3 vdd vdd 0 nand2 wn=8u wp=1u
+xdlb3 wen d3 dlb3 vdd vdd 0 nand2 wn=8u wp=1u
+xwdl0 dl0 0 cparasitic c=10f
+xwdlb0 dlb0 0 cparasitic c=10f
+xwdl1 dl1 0 cparasitic c=10f
+xwdlb1 dlb1 0 cparasitic c=10f
+xwdl2 dl2 0 cparasitic c=10f
+xwdlb2 dlb2 0 cparasitic c=10f
+xwdl3 dl3 0 cparasitic c=10f
+xwdlb3 dlb3 0 cparasitic c=10f
+
+* row decoder, row 0 addressed
+xrow 0 0 0 0 wlen wp1 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wlrb0 wlrb1 wlrb2 wlrb3 wlrb4 wlrb5 wlrb6 wlrb7 wlrb8 wlrb9 wlrb10 wlrb11 wlrb12 wlrb13 wlrb14
++ wlrb15 vdd vdd 0 rowdec
+
+* word-line generator, sense enable loaded as by four sense amplifiers
+xgen aclk vdd 0 genwlen genwp1 sae done vdd vdd 0 wlgen
+xwsae sae 0 cparasitic c=10f
+
+* WLEN and WP1 reach rowdec through transmission gates, from wlgen in the first part and from
+* bench sources after it. Both paths see the same gates.
+vgen gen 0 pwl(0 {vdd} {start+window+1n} {vdd} {start+window+1n+edge} 0)
+vgenb genb 0 pwl(0 0 {start+window+1n} 0 {start+window+1n+edge} {vdd})
+xtgen genwlen gen wlen 0 sg13_lv_nmos w=2u l=0.13u
+xtgep genwlen genb wlen vdd sg13_lv_pmos w=4u l=0.13u
+xtsen srcwlen genb wlen 0 sg13_lv_nmos w=2u l=0.13u
+xtsep srcwlen gen wlen vdd sg13_lv_pmos w=4u l=0.13u
+xtgpn genwp1 gen wp1 0 sg13_lv_nmos w=2u l=0.13u
+xtgpp genwp1 genb wp1 vdd sg13_lv_pmos w=4u l=0.13u
+xtspn srcwp1 genb wp1 0 sg13_lv_nmos w=2u l=0.13u
+xtspp srcwp1 gen wp1 vdd sg13_lv_pmos w=4u l=0.13u
+
+* bench sources, each through 500 ohm with 100 ps edges
+* The two calibration writes have 2 ns of phase 1, and 0.35 ns and 1.9 ns of phase 2.
+* The WL fall comes later after a short phase 2, because WLRB's rise still kicks WL up, so the
+* delay to it is interpolated between the two.
+vwlen srcwlen_in 0 pwl(0 0 {calibrate} 0 {calibrate+edge} {vdd} {calibrate+2.5n} {vdd}
++ {calibrate+2.5n+edge} 0 {calibrate+6n} 0 {calibrate+6n+edge} {vdd} {calibrate+10n} {vdd}
++ {calibrate+10n+edge} 0)
+rwlen srcwlen_in srcwlen 500
+vwp1 srcwp1_in 0 pwl(0 0 {calibrate} 0 {calibrate+edge} {vdd} {calibrate+2n} {vdd}
++ {calibrate+2n+edge} 0 {calibrate+6n} 0 {calibrate+6n+edge} {vdd} {calibrate+8n} {vdd}
++ {calibrate+8n+edge} 0)
+rwp1 srcwp1_in srcwp1 500
+vaclk aclk_in 0 pwl(0 0 {start} 0 {start+edge} {vdd} {start+window} {vdd} {start+window+edge} 0)
+raclk aclk_in aclk 500
+vaccess access_in 0 pwl(0 0 {start} 0 {start+edge} {vdd} {start+window} {vdd} {start+window+edge} 0
++ {calibrate-1n} 0 {calibrate-1n+edge} {vdd} {calibrate+4n} {vdd} {calibrate+4n+edge} 0
++ {calibrate+5n} 0 {calibrate+5n+edge} {vdd} {calibrate+12.5n} {vdd} {calibrate+12.5n+edge} 0)
+rpreb access_in preb 500
+rwsel access_in wsel 500
+rwen access_in wen 500
+
+* data: bits 0 and 2 write 1 and bits 1 and 3 write 0 in the first slot, the reverse in the second
+veven even_in 0 pwl(0 {vdd} 1 {vdd})
+vevenb evenb_in 0 pwl(0 0 1 0)
+vodd odd_in 0 pwl(0 0 1 0)
+voddb oddb_in 0 pwl(0 {vdd} 1 {vdd})
+rd0 even_in d0 500
+rnd0 evenb_in nd0 500
+rd1 odd_in d1 500
+rnd1 oddb_in nd1 500
+rd2 even_in d2 500
+rnd2 evenb_in nd2 500
+rd3 odd_in d3 500
+rnd3 oddb_in nd3 500
+
+* stored data: selected cells hold the opposite of the first write, and every bit has
+* half-selected cells storing both values
+.ic v(xc0.q)=0 v(xc0.qb)={vdd} v(xc4.q)={vdd} v(xc4.qb)=0
+.ic v(xc8.q)=0 v(xc8.qb)={vdd} v(xc12.q)={vdd} v(xc12.qb)=0
+.ic v(xc1.q)={vdd} v(xc1.qb)=0 v(xc2.q)=0 v(xc2.qb)={vdd} v(xc3.q)={vdd} v(xc3.qb)=0
+.ic v(xc5.q)=0 v(xc5.qb)={vdd} v(xc6.q)={vdd} v(xc6.qb)=0 v(xc7.q)=0 v(xc7.qb)={vdd}
+.ic v(xc9.q)={vdd} v(xc9.qb)=0 v(xc10.q)=0 v(xc10.qb)={vdd} v(xc11.q)={vdd} v(xc11.qb)=0
+.ic v(xc13.q)=0 v(xc13.qb)={vdd} v(xc14.q)={vdd} v(xc14.qb)=0 v(xc15.q)=0 v(xc15.qb)={vdd}
+
+.control
+save v(vdd) v(wl0) v(wlrb0) v(wlen) v(wp1) v(d0) v(d1) v(d2) v(d3)
++ v(xc0.q) v(xc0.qb) v(xc1.q) v(xc1.qb) v(xc2.q) v(xc2.qb) v(xc3.q) v(xc3.qb)
++ v(xc4.q) v(xc4.qb) v(xc5.q) v(xc5.qb) v(xc6.q) v(xc6.qb) v(xc7.q) v(xc7.qb)
++ v(xc8.q) v(xc8.qb) v(xc9.q) v(xc9.qb) v(xc10.q) v(xc10.qb) v(xc11.q) v(xc11.qb)
++ v(xc12.q) v(xc12.qb) v(xc13.q) v(xc13.qb) v(xc14.q) v(xc14.qb) v(xc15.q) v(xc15.qb)
+set wr_singlescale
+set wr_vecnames
+
+* T1 and T2 from wlgen, then rowdec's delay from each bench source edge
+tran 1n 40n
+let supply = v(vdd)[0]
+let half = supply / 2
+meas tran wlrise when v(wl0)=$&half rise=1
+meas tran wlrbrise when v(wlrb0)=$&half rise=1
+meas tran wlfall when v(wl0)=$&half fall=1
+meas tran calrise when v(wl0)=$&half rise=2
+meas tran calrbrise when v(wlrb0)=$&half rise=2
+meas tran calfall when v(wl0)=$&half fall=2
+meas tran longrbrise when v(wlrb0)=$&half rise=3
+meas tran longfall when v(wl0)=$&half fall=3
+wrdata cell_write_gen.txt v(wl0) v(wlrb0) v(wlen) v(wp1)
+let t1 = wlrbrise - wlrise
+let t2 = wlfall - wlrbrise
+let edge = 0.1e-9
+let ondelay = calrise - 26e-9 - edge/2
+let p1delay = calrbrise - 28e-9 - edge/2
+let shortphase = calfall - calrbrise
+let longphase = longfall - longrbrise
+let shortdelay = calfall - 28.5e-9 - edge/2
+let longdelay = longfall - 36e-9 - edge/2
+let slot = 1.5*t1 + t2 + 9e-9
+let stop = 2*slot
+let dataswitch = slot - 2e-9
+let dataswitchend = dataswitch + edge
+print t1 t2 slot > cell_write_timing.txt
+
+* judged transients: bench sources only, no wlgen access
+alter @vgen[pwl] = [ 0 0 1e-9 0 ]
+alter @vgenb[pwl] = [ 0 $&supply 1e-9 $&supply ]
+alter @vaclk[pwl] = [ 0 0 1e-9 0 ]
+alter @veven[pwl] = [ 0 $&supply $&dataswitch $&supply $&dataswitchend 0 ]
+alter @vevenb[pwl] = [ 0 0 $&dataswitch 0 $&dataswitchend $&supply ]
+alter @vodd[pwl] = [ 0 0 $&dataswitch 0 $&dataswitchend $&supply ]
+alter @voddb[pwl] = [ 0 $&supply $&dataswitch $&supply $&dataswitchend 0 ]
+
+* Vectors live in the plot of their transient, so the schedule is carried in variables.
+set supply = "$&supply"
+set edge = "$&edge"
+set slot = "$&slot"
+set stop = "$&stop"
+set t1 = "$&t1"
+set t2 = "$&t2"
+set ondelay = "$&ondelay"
+set p1delay = "$&p1delay"
+set shortphase = "$&shortphase"
+set longphase = "$&longphase"
+set shortdelay = "$&shortdelay"
+set longdelay = "$&longdelay"
+
+* phase 1 at 60% and 150% of T1, then phase 2 at 60% of T2
+* In each slot WL rises at 2 ns. Precharge, write mux and driver follow WL down 1.5 ns later.
+set conditions = ( p1short p1long p2short )
+set phase1 = ( 0.6 1.5 1 )
+set phase2 = ( 1 1 0.6 )
+set index = 1
+repeat 3
+  let wlon = 2e-9 - $ondelay - $edge/2
+  let wp1off = 2e-9 + $phase1[$index]*$t1 - $p1delay - $edge/2
+  let target = $phase2[$index]*$t2
+  let share = (target - $shortphase) / ($longphase - $shortphase)
+  if share > 1
+    let share = 1
+  end
+  if share < 0
+    let share = 0
+  end
+  let offdelay = $shortdelay + share*($longdelay - $shortdelay)
+  let wloff = 2e-9 + $phase1[$index]*$t1 + target - offdelay - $edge/2
+  let done = 2e-9 + $phase1[$index]*$t1 + $phase2[$index]*$t2 + 1.5e-9
+  let on1 = wlon + $edge
+  let on2 = wlon + $slot
+  let on3 = on2 + $edge
+  let p1 = wp1off + $edge
+  let p2 = wp1off + $slot
+  let p3 = p2 + $edge
+  let off1 = wloff + $edge
+  let off2 = wloff + $slot
+  let off3 = off2 + $edge
+  let access0 = 0.2e-9
+  let access1 = access0 + $edge
+  let access2 = access0 + $slot
+  let access3 = access2 + $edge
+  let done1 = done + $edge
+  let done2 = done + $slot
+  let done3 = done2 + $edge
+  alter @vwlen[pwl] = [ 0 0 $&wlon 0 $&on1 $supply $&wloff $supply $&off1 0 $&on2 0 $&on3 $supply $&off2 $supply $&off3 0 ]
+  alter @vwp1[pwl] = [ 0 0 $&wlon 0 $&on1 $supply $&wp1off $supply $&p1 0 $&on2 0 $&on3 $supply $&p2 $supply $&p3 0 ]
+  alter @vaccess[pwl] = [ 0 0 $&access0 0 $&access1 $supply $&done $supply $&done1 0 $&access2 0 $&access3 $supply $&done2 $supply $&done3 0 ]
+  tran 1n $stop
+  wrdata cell_write_$conditions[$index].txt v(wl0) v(wlrb0) v(d0) v(d1) v(d2) v(d3)
++ v(xc0.q) v(xc0.qb) v(xc1.q) v(xc1.qb) v(xc2.q) v(xc2.qb) v(xc3.q) v(xc3.qb)
++ v(xc4.q) v(xc4.qb) v(xc5.q) v(xc5.qb) v(xc6.q) v(xc6.qb) v(xc7.q) v(xc7.qb)
++ v(xc8.q) v(xc8.qb) v(xc9.q) v(xc9.qb) v(xc10.q) v(xc10.qb) v(xc11.q) v(xc11.qb)
++ v(xc12.q) v(xc12.qb) v(xc13.q) v(xc13.qb) v(xc14.q) v(xc14.qb) v(xc15.q) v(xc15.qb)
+  let next = $index + 1
+  set index = "$&next"
+end
+.endc
+.end

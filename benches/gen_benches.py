@@ -1,0 +1,249 @@
+#!/usr/bin/env python3
+"""Write the whole-macro benches and their schedules: macro.sp and powerdown.sp in benches/.
+
+The decks and the schedules (NAME_schedule.json) are committed beside this script and are not
+edited by hand. measure/macro.py and measure/powerdown.py read the schedules to judge a run.
+"""
+import json
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+PERIOD = 50e-9
+FIRST_EDGE = 10e-9
+HOLD = 2e-9          # inputs change this long after the edge that samples them
+SEQUENCER_DELAY = 1e-9
+EDGE = 0.3e-9
+PIN_RESISTANCE = 100
+STROBE = 25e-9
+ROWS = 16
+
+
+def diagonal_word(row):
+    """Word of the diagonal pattern in a row: the select rotates with the row."""
+    return 4 * row + row % 4
+
+
+def diagonal_data(row):
+    return 0b1010 if row % 2 == 0 else 0b0101
+
+
+def default_preload(word):
+    return 0b0110 if word % 2 == 0 else 0b1001
+
+
+def build_schedule():
+    word_x, word_y = 1, 6
+    preload = {word: default_preload(word) for word in range(64)}
+    cycles = [{"kind": "iso"}]
+    for row in range(ROWS):
+        word = diagonal_word(row)
+        preload[word] = 0b1111 ^ diagonal_data(row)
+        cycles.append({"kind": "write", "addr": word, "data": diagonal_data(row)})
+    cycles.append({"kind": "deselect", "addr": 63, "data": 0b1111, "we": 1})
+    for row in range(ROWS):
+        cycles.append({"kind": "read", "addr": diagonal_word(row)})
+    for row in range(ROWS):
+        cycles.append({"kind": "write", "addr": diagonal_word(row), "data": 0b1111 ^ diagonal_data(row)})
+    cycles.append({"kind": "deselect", "addr": 0, "data": 0, "we": 0})
+    for row in reversed(range(ROWS)):
+        cycles.append({"kind": "read", "addr": diagonal_word(row)})
+    preload[word_x], preload[word_y] = 0b0000, 0b1111
+    cycles.append({"kind": "write", "addr": word_x, "data": 0b1111})
+    cycles.append({"kind": "write", "addr": word_y, "data": 0b0000})
+    # power-down entry and exit as the sequencer schedules them
+    cycles += [{"kind": "idle"}, {"kind": "idle"},
+               {"kind": "idle", "iso": 1},
+               {"kind": "idle", "switches_off": 1},
+               {"kind": "idle"}, {"kind": "idle"},
+               {"kind": "idle", "weak_on": 1},
+               {"kind": "idle", "main_on": 1},
+               {"kind": "idle", "iso": 0}]
+    for word in (word_x, word_y, word_x, word_y):
+        cycles.append({"kind": "read", "addr": word})
+    cycles.append({"kind": "idle"})
+    return finish_schedule(cycles, preload, "macro")
+
+
+def build_powerdown_schedule():
+    """Entry with a last write at edge 1, collapse, a dwell with every input high, release, wake."""
+    word_w, word_z = 9, 50
+    preload = {word: default_preload(word) for word in range(64)}
+    preload[word_w], preload[word_z] = 0b0000, 0b0000
+    cycles = [{"kind": "iso"},
+              {"kind": "read", "addr": 17},
+              {"kind": "idle", "pd_req": 1},
+              {"kind": "write", "addr": word_w, "data": 0b1111},
+              {"kind": "idle", "iso": 1},
+              {"kind": "idle", "switches_off": 1}]
+    cycles += [{"kind": "dwell"} for _ in range(5)]
+    cycles[-1]["release"] = 1
+    cycles += [{"kind": "idle", "weak_on": 1},
+               {"kind": "idle", "main_on": 1},
+               {"kind": "dwell", "iso": 0},
+               {"kind": "idle"},
+               {"kind": "read", "addr": word_w, "first_after_wake": 1},
+               {"kind": "read", "addr": word_z},
+               {"kind": "idle"}]
+    return finish_schedule(cycles, preload, "powerdown")
+
+
+def finish_schedule(cycles, preload, prefix):
+    memory = dict(preload)
+    for index, cycle in enumerate(cycles):
+        cycle["edge"] = FIRST_EDGE + index * PERIOD
+        if cycle["kind"] == "write":
+            memory[cycle["addr"]] = cycle["data"]
+        elif cycle["kind"] == "read":
+            cycle["expect"] = memory[cycle["addr"]]
+    return {"prefix": prefix, "period": PERIOD, "strobe": STROBE, "cycles": cycles,
+            "preload": [preload[word] for word in range(64)],
+            "final": [memory[word] for word in range(64)],
+            "stop": FIRST_EDGE + len(cycles) * PERIOD,
+            "cells": [cell_path(w, b) for w in range(64) for b in range(4)]}
+
+
+def cell_path(word, bit):
+    row, select = word >> 2, word & 3
+    column = 4 * bit + select
+    leg = f"xcol{bit}.xleg" if select == 0 else f"xleg{column}"
+    return f"xmac.xarray.{leg}.xc{row}"
+
+
+class Pin:
+    def __init__(self, name, level):
+        self.name = name
+        self.points = [(0.0, level)]
+
+    def set(self, time, level):
+        if level != self.points[-1][1]:
+            self.points.append((time, self.points[-1][1]))
+            self.points.append((time + EDGE, level))
+
+    def card(self):
+        values = " ".join(f"{t * 1e9:.3f}n {{vdd*{v}}}" for t, v in self.points)
+        lines = [f"v{self.name} {self.name}_src 0 pwl({values})",
+                 f"r{self.name} {self.name}_src {self.name} {PIN_RESISTANCE}"]
+        return "\n".join(self.wrap(line) for line in lines)
+
+    @staticmethod
+    def wrap(line, width=100):
+        words, out, current = line.split(" "), [], ""
+        for word in words:
+            if current and len(current) + len(word) + 1 > width:
+                out.append(current)
+                current = "+ " + word
+            else:
+                current = f"{current} {word}" if current else word
+        out.append(current)
+        return "\n".join(out)
+
+
+def stimulus(schedule):
+    pins = {name: Pin(name, 0) for name in
+            ["cs", "we"] + [f"a{i}" for i in range(6)] + [f"d{i}" for i in range(4)]}
+    pins["iso"] = Pin("iso", 1)
+    pins["psw_weak_n"] = Pin("psw_weak_n", 0)
+    pins["psw_n"] = Pin("psw_n", 0)
+    clock = Pin("clk", 0)
+    cycles = schedule["cycles"]
+    for index, cycle in enumerate(cycles):
+        edge = cycle["edge"]
+        clock.set(edge - EDGE / 2, 1)
+        clock.set(edge + PERIOD / 2 - EDGE / 2, 0)
+        seq = edge + SEQUENCER_DELAY
+        if index == 0:
+            pins["iso"].set(seq, 0)
+        if "iso" in cycle:
+            pins["iso"].set(seq, cycle["iso"])
+        if cycle.get("switches_off"):
+            pins["psw_weak_n"].set(seq, 1)
+            pins["psw_n"].set(seq, 1)
+        if cycle.get("weak_on"):
+            pins["psw_weak_n"].set(seq, 0)
+        if cycle.get("main_on"):
+            pins["psw_n"].set(seq, 0)
+        # inputs of this cycle are applied one hold time after the previous edge
+        apply = edge - PERIOD + HOLD if index else None
+        if apply is None:
+            continue
+        kind = cycle["kind"]
+        if kind == "dwell" and "iso" not in cycle:
+            for pin in pins.values():
+                if pin.name not in ("iso", "psw_weak_n", "psw_n"):
+                    pin.set(apply, 1)
+            continue
+        selected = kind in ("write", "read")
+        pins["cs"].set(apply, 1 if selected else 0)
+        if kind in ("write", "read", "deselect"):
+            write = 1 if kind == "write" else cycle.get("we", 0)
+            pins["we"].set(apply, write)
+            for bit in range(6):
+                pins[f"a{bit}"].set(apply, (cycle["addr"] >> bit) & 1)
+            if "data" in cycle:
+                for bit in range(4):
+                    pins[f"d{bit}"].set(apply, (cycle["data"] >> bit) & 1)
+    return [clock] + list(pins.values())
+
+
+TITLES = {"macro": "crossvt7 macro bench: diagonal pattern, inverse, power-down and wake",
+          "powerdown": "crossvt7 power-down bench: entry, collapse, dwell with inputs high, wake"}
+
+
+def deck(schedule):
+    prefix = schedule["prefix"]
+    cells = [(word, bit) for word in range(64) for bit in range(4)]
+    lines = [TITLES[prefix],
+             f"* generated by benches/gen_benches.py with benches/{prefix}_schedule.json; edit the script",
+             ".include $ROOT/spice/crossvt7.sp",
+             ".include $ROOT/spice/gates.sp",
+             "",
+             "vvdd vdd 0 {vdd}",
+             "",
+             "xmac clk cs we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3",
+             "+ iso psw_weak_n psw_n vdd 0 crossvt7",
+             "",
+             "* pins through a source impedance with real edges"]
+    for pin in stimulus(schedule):
+        lines.append(pin.card())
+    lines += ["", "* Q loads: a register input and its wire"]
+    for bit in range(4):
+        lines.append(f"xqload{bit} q{bit} qload{bit} vdd vdd 0 inv")
+        lines.append(f"xqwire{bit} q{bit} 0 cparasitic c=5f")
+    lines += ["", "* preload: every word holds the complement of what is first written to it"]
+    for word, bit in cells:
+        value = (schedule["preload"][word] >> bit) & 1
+        path = cell_path(word, bit)
+        high, low = ("{vdd}", "0") if value else ("0", "{vdd}")
+        lines.append(f".ic v({path}.q)={high} v({path}.qb)={low}")
+    saved = ["v(clk)", "v(iso)"] + [f"v(q{b})" for b in range(4)]
+    saved += [f"v(xmac.wl{r})" for r in range(ROWS)] + ["i(vvdd)"]
+    if prefix == "powerdown":
+        saved += ["v(xmac.vddp)"] + [f"i(v{pin.name})" for pin in stimulus(schedule)]
+    cell_nodes = [f"v({cell_path(w, b)}.{n})" for w, b in cells for n in ("q", "qb")]
+    lines += ["", ".save " + " ".join(saved)]
+    for start in range(0, len(cell_nodes), 8):
+        lines.append(".save " + " ".join(cell_nodes[start:start + 8]))
+    stop = schedule["stop"] * 1e9
+    lines += ["", ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"tran 1n {stop:.0f}n 0 2n",
+              "rusage everything",
+              f"wrdata {prefix}_wave.txt " + " ".join(saved),
+              "let last = length(time) - 1"]
+    for start in range(0, len(cell_nodes), 8):
+        chunk = " ".join(f"{n}[last]" for n in cell_nodes[start:start + 8])
+        lines.append(f"print {chunk} >> {prefix}_cells.txt")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    for schedule in (build_schedule(), build_powerdown_schedule()):
+        prefix = schedule["prefix"]
+        (HERE / f"{prefix}_schedule.json").write_text(json.dumps(schedule, indent=1) + "\n")
+        (HERE / f"{prefix}.sp").write_text(deck(schedule))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,69 @@
+Blocks and their ports
+======================
+
+Each block is one subcircuit in ``spice/``, named as its file. Supplies come last in every port
+list. VDD is the always-on supply, VDDP the periphery supply behind the header, and VSS ground.
+Every PMOS in the periphery has its n-well on VDD, so gates from ``spice/gates.sp`` take the
+source supply and the n-well as separate ports (``vp vb vss``).
+
+Buses are written out bit by bit with the bit number appended (``wl0`` to ``wl15``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports, in order
+   * - bitcell7t
+     - bl blb wl wlrb vdd vss
+   * - colleg
+     - bl blb wl0..wl15 wlrb0..wlrb15 preb rselb wsel dl dlb vdd vddp vss
+   * - senseamp
+     - dl dlb preb sae wen iso out vdd vddp vss
+   * - column
+     - bl blb wl0..wl15 wlrb0..wlrb15 preb rselb wsel dl dlb sae wen iso out d vdd vddp vss
+   * - rowdec
+     - a2 a3 a4 a5 wlen wp1 iso wl0..wl15 wlrb0..wlrb15 vdd vddp vss
+   * - wlgen
+     - aclk wr iso wlen wp1 sae done vdd vddp vss
+   * - ctrl
+     - clk cs we a0..a5 d0..d3 iso done so0..so3 aclk wr preb rselb0..rselb3 wsel0..wsel3 wen
+       ar2..ar5 dr0..dr3 q0..q3 vdd vddp vss
+   * - header
+     - psw_weak_n psw_n vddp vdd vss
+
+Signals
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Meaning
+   * - aclk
+     - access clock, high from the CLK edge of a selected cycle until done
+   * - wr
+     - registered WE, valid while aclk is high
+   * - preb
+     - precharge of bitlines, data lines and replica on while low (low whenever aclk is low)
+   * - rselb[s], wsel[s]
+     - read mux (active low) and write mux (active high) of column select s, only while aclk is high
+   * - wen
+     - write driver on, aclk and wr
+   * - ar2..ar5, dr0..dr3
+     - registered row address and write data
+   * - wlen
+     - word-line enable, high from aclk until sae in a read or the end of phase 2 in a write
+   * - wp1
+     - high during phase 1 of a write; the selected row's WLRB is low while it is high
+   * - sae
+     - sense enable, a read only; it also ends the word line
+   * - done
+     - short pulse after sae (read) or after the word line falls (write); resets aclk
+   * - so[b]
+     - sense amplifier output latch of bit b, on VDDP; reset to 0 by iso
+   * - iso
+     - isolation (VDD domain): word lines clamped low, WLRB held high, ctrl, wlgen and the output
+       latches reset, precharge on
+
+Bit b with column select s sits in column 4b + s; the row is A[5:2] and the select A[1:0]. A write
+of 0 drives BL low, a write of 1 drives BLB low, and the cell's Q node follows BL.

@@ -1,0 +1,166 @@
+"""Judge a macro or powerdown run: read strobes, Q through non-reads, word-line pulses, end compare.
+
+Usage: python3 -m measure.macro [SCHEDULE] (the run folder is $SIGNOFF_DIR, the supply $SIGNOFF_VDD).
+"""
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.waves import WaveError, crossings, integrate, load_wrdata, value_at
+
+ROWS = 16
+BITS = 4
+CELL_LINE = re.compile(r"^\s*v\(([^)]+)\)\[[^\]]*\]\s*=\s*(\S+)\s*$")
+
+
+def load_cells(path):
+    values = {}
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise WaveError(f"{path}: {error}") from error
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = CELL_LINE.match(line)
+        if not match:
+            raise WaveError(f"{path}: unreadable line {line!r}")
+        try:
+            values[match.group(1).lower()] = float(match.group(2))
+        except ValueError as error:
+            raise WaveError(f"{path}: {error}") from error
+    return values
+
+
+def clock_edges(waves, schedule, vdd):
+    """Measured 50% rising edges of CLK, one for each scheduled edge."""
+    time = waves["time"]
+    at, direction = crossings(time, waves["v(clk)"], vdd / 2)
+    rising = at[direction > 0]
+    edges = []
+    for cycle in schedule["cycles"]:
+        near = rising[np.abs(rising - cycle["edge"]) < 2e-9]
+        if len(near) != 1:
+            raise WaveError(f"no single CLK edge near {cycle['edge']:.4g} s")
+        edges.append(float(near[0]))
+    return edges
+
+
+def judge(schedule, waves, cells, vdd):
+    """Error counts by kind, worst access time and mean read energy of one run."""
+    time = waves["time"]
+    period, strobe = schedule["period"], schedule["strobe"]
+    cycles = schedule["cycles"]
+    edges = clock_edges(waves, schedule, vdd)
+    half = vdd / 2
+    errors = {"read": 0, "q_glitch": 0, "iso_q": 0, "wl_pulse": 0, "cell": 0}
+    access = []
+    energy = []
+
+    q_cross = []
+    for bit in range(BITS):
+        q_cross.append(crossings(time, waves[f"v(q{bit})"], half))
+    wl_rise = []
+    for row in range(ROWS):
+        at, direction = crossings(time, waves[f"v(xmac.wl{row})"], half)
+        wl_rise.append(at[direction > 0])
+
+    iso_high = cycles[0].get("kind") == "iso"
+    previous = [0] * BITS
+    for index, cycle in enumerate(cycles):
+        start = edges[index]
+        stop = edges[index + 1] if index + 1 < len(edges) else start + period
+        if "iso" in cycle:
+            iso_high = bool(cycle["iso"])
+        kind = cycle["kind"]
+
+        for bit in range(BITS):
+            at, direction = q_cross[bit]
+            window = (at > start) & (at <= stop)
+            if kind == "read":
+                expect = (cycle["expect"] >> bit) & 1
+                early = window & (at <= start + strobe)
+                if expect != previous[bit]:
+                    wanted = 1 if expect else -1
+                    if np.count_nonzero(early) != 1 or direction[early][0] != wanted:
+                        errors["read"] += 1
+                    else:
+                        access.append(float(at[early][0]) - start)
+                    if np.count_nonzero(window & ~early):
+                        errors["read"] += 1
+                elif np.count_nonzero(window):
+                    errors["read"] += 1
+                for when in (start + strobe, stop - 1e-9):
+                    if (value_at(time, waves[f"v(q{bit})"], when) > half) != bool(expect):
+                        errors["read"] += 1
+                previous[bit] = expect
+            else:
+                allowed = 0
+                if iso_high and previous[bit]:
+                    allowed = 1
+                if np.count_nonzero(window) > allowed:
+                    errors["q_glitch"] += 1
+                if iso_high:
+                    previous[bit] = 0
+                    if value_at(time, waves[f"v(q{bit})"], stop - 1e-9) > half:
+                        errors["iso_q"] += 1
+
+        pulses = [int(np.count_nonzero((wl_rise[row] > start) & (wl_rise[row] <= stop)))
+                  for row in range(ROWS)]
+        wanted = [0] * ROWS
+        if kind in ("read", "write"):
+            wanted[cycle["addr"] >> 2] = 1
+        errors["wl_pulse"] += sum(abs(p - w) for p, w in zip(pulses, wanted))
+
+        if kind == "read" and not iso_high and index > 0:
+            charge = integrate(time, waves["i(vvdd)"], start, start + period)
+            energy.append(-charge * vdd)
+
+    for cell, word_bit in zip(schedule["cells"], range(len(schedule["cells"]))):
+        word, bit = divmod(word_bit, BITS)
+        expect = (schedule["final"][word] >> bit) & 1
+        try:
+            difference = cells[f"{cell}.q".lower()] - cells[f"{cell}.qb".lower()]
+        except KeyError as error:
+            raise WaveError(f"no final value for {error}") from error
+        if abs(difference) < 0.1 * vdd or (difference > 0) != bool(expect):
+            errors["cell"] += 1
+
+    return {
+        "errors": sum(errors.values()),
+        "counts": errors,
+        "access_ns": max(access) * 1e9 if access else None,
+        "read_energy_fj": float(np.mean(energy)) * 1e15 if energy else None,
+        "reads_timed": len(access),
+    }
+
+
+def report(result, out=sys.stdout):
+    print(f"errors = {result['errors']}", file=out)
+    for name, count in result["counts"].items():
+        print(f"{name}_errors = {count}", file=out)
+    print(f"reads_timed = {result['reads_timed']}", file=out)
+    if result["access_ns"] is not None:
+        print(f"access_ns = {result['access_ns']:.4f}", file=out)
+    if result["read_energy_fj"] is not None:
+        print(f"read_energy_fj = {result['read_energy_fj']:.2f}", file=out)
+
+
+def main(argv):
+    schedule_path = Path(argv[1] if len(argv) > 1 else "benches/macro_schedule.json")
+    run = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    schedule = json.loads(schedule_path.read_text())
+    prefix = schedule.get("prefix", "macro")
+    waves = load_wrdata(run / f"{prefix}_wave.txt")
+    cells = load_cells(run / f"{prefix}_cells.txt")
+    report(judge(schedule, waves, cells, vdd))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

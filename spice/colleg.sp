@@ -1,0 +1,40 @@
+* column leg: 16 cells, bitline precharge and the two mux devices of one column
+.include bitcell7t.sp
+.subckt colleg bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlrb0 wlrb1 wlrb2 wlrb3 wlrb4 wlrb5 wlrb6 wlrb7 wlrb8 wlrb9 wlrb10 wlrb11 wlrb12 wlrb13 wlrb14 wlrb15
++ preb rselb wsel dl dlb vdd vddp vss
+
+xc0 bl blb wl0 wlrb0 vdd vss bitcell7t
+xc1 bl blb wl1 wlrb1 vdd vss bitcell7t
+xc2 bl blb wl2 wlrb2 vdd vss bitcell7t
+xc3 bl blb wl3 wlrb3 vdd vss bitcell7t
+xc4 bl blb wl4 wlrb4 vdd vss bitcell7t
+xc5 bl blb wl5 wlrb5 vdd vss bitcell7t
+xc6 bl blb wl6 wlrb6 vdd vss bitcell7t
+xc7 bl blb wl7 wlrb7 vdd vss bitcell7t
+xc8 bl blb wl8 wlrb8 vdd vss bitcell7t
+xc9 bl blb wl9 wlrb9 vdd vss bitcell7t
+xc10 bl blb wl10 wlrb10 vdd vss bitcell7t
+xc11 bl blb wl11 wlrb11 vdd vss bitcell7t
+xc12 bl blb wl12 wlrb12 vdd vss bitcell7t
+xc13 bl blb wl13 wlrb13 vdd vss bitcell7t
+xc14 bl blb wl14 wlrb14 vdd vss bitcell7t
+xc15 bl blb wl15 wlrb15 vdd vss bitcell7t
+
+* precharge and equalizer, n-well on VDD
+xpbl bl preb vddp vdd sg13_lv_pmos w=0.30u l=0.13u
+xpblb blb preb vddp vdd sg13_lv_pmos w=0.30u l=0.13u
+xeq bl preb blb vdd sg13_lv_pmos w=0.15u l=0.13u
+
+* read mux: PMOS passes the near-VDD swing without a threshold drop
+xrm bl rselb dl vdd sg13_lv_pmos w=0.30u l=0.13u
+xrmb blb rselb dlb vdd sg13_lv_pmos w=0.30u l=0.13u
+
+* write mux: NMOS passes the low level of the write driver
+* Wide, because a write of 0 at sf_cold needs BL within about 30 mV of ground while PGL conducts.
+xwm bl wsel dl vss sg13_lv_nmos w=2.0u l=0.13u
+xwmb blb wsel dlb vss sg13_lv_nmos w=2.0u l=0.13u
+
+* wire load: 16 rows of metal-2 bitline, about 40 um
+xwbl bl vss cparasitic c=8f
+xwblb blb vss cparasitic c=8f
+.ends

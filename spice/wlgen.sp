@@ -1,0 +1,71 @@
+* crossvt7 word-line generator: replica-timed wlen, wp1, sae and done
+.include gates.sp
+.subckt wlgen aclk wr iso wlen wp1 sae done vdd vddp vss k=2 wpg=0.6u wpd=0.9u
+
+* Replica column. k replica cells discharge the replica bitline at k times the read current of one
+* cell, through a pass gate and pull-down sized as PGR and PDR of bitcell7t (the weaker read side),
+* so wpg and wpd change with the cell.
+* The on cells are merged into one pass gate and one pull-down, and the off cells into one pass gate,
+* with the bitline junctions given as 16 separate drains so that the load equals a real bitline.
+xrpg rbl rwl rn vss sg13_lv_nmos w={k*wpg} l=0.13u
++ ad={k*wpg*0.34u} as={k*wpg*0.34u} pd={k*2*(wpg+0.34u)} ps={k*2*(wpg+0.34u)}
+xrpd rn vdd vss vss sg13_lv_nmos w={k*wpd} l=0.13u
+xrof rbl vss vss vss sg13_lv_nmos w={(16-k)*wpg} l=0.13u
++ ad={(16-k)*wpg*0.34u} as={(16-k)*wpg*0.34u} pd={(16-k)*2*(wpg+0.34u)} ps={(16-k)*2*(wpg+0.34u)}
+xrwire rbl vss cparasitic c=8f
+
+* replica precharge and the drains of a real column's equalizer and mux devices
+xrpre rbl ack vddp vdd sg13_lv_pmos w=0.3u l=0.13u
+xreq rbl vdd vddp vdd sg13_lv_pmos w=0.15u l=0.13u
+xrrm rbl vdd vddp vdd sg13_lv_pmos w=0.3u l=0.13u
+xrwm rbl vss vddp vss sg13_lv_nmos w=2u l=0.13u
+
+* access gate, held off by iso
+xisob iso isob vddp vdd vss inv
+xackb aclk isob ackb vddp vdd vss nand2 wn=0.4u wp=0.4u
+xack ackb ack vddp vdd vss inv
+
+* word-line enable: ends on sae in a read and on the end of phase 2 in a write
+xwlx p2end iso wlx vddp vdd vss nor2
+xwlenb wlx saen aclk wlenb vddp vdd vss nand3 wn=2u wp=3u
+xwlen wlenb wlen vddp vdd vss inv wn=5u wp=5u
+xwwlen wlen vss cparasitic c=4f
+
+* replica word line, two stages after wlen as the real one
+xrwlb wlen rwlb vddp vdd vss inv wn=0.3u wp=0.6u
+xrwl rwlb rwl vddp vdd vss inv wn=0.3u wp=0.6u
+
+* trip and sense enable; sae drives four sense-amplifier tails and 30 um of wire
+xtrip rbl trip vddp vdd vss inv wn=0.3u wp=1.2u
+xwrb wr wrb vddp vdd vss inv
+xsaen trip wrb ack saen vddp vdd vss nand3 wn=1.5u wp=1u
+xsae saen sae vddp vdd vss inv wn=1.5u wp=3u
+
+* Write phases. wp1 rises with wlen so that WLRB falls right behind WL. wr must have settled by then,
+* one stage after aclk, or a read that follows a write sees a short wp1 pulse.
+xwp1 p1end wrb wlenb wp1 vddp vdd vss nor3 wn=0.3u wp=0.9u
+
+* Phase chains, entered only in a write. N1 = 5 delay stages from c0 to p1end and N2 = 4 from p1end
+* to p2end. They were set on one nominal column with the present cell, where a write of 0 flipped by
+* 0.27 T1 and a write of 1 by 0.41 T2 at the worst corner (ss_cold and sf_cold), leaving room for
+* mismatch. Keep N1 odd and N2 even for polarity, or change ld for finer steps.
+xc0 trip wr c0 vddp vdd vss nand2
+xp11 c0 p11 vddp vdd vss dly
+xp12 p11 p12 vddp vdd vss dly
+xp13 p12 p13 vddp vdd vss dly
+xp14 p13 p14 vddp vdd vss dly
+xp15 p14 p1end vddp vdd vss dly
+xp21 p1end p21 vddp vdd vss dly
+xp22 p21 p22 vddp vdd vss dly
+xp23 p22 p23 vddp vdd vss dly
+xp24 p23 p2end vddp vdd vss dly
+
+* Done follows the fall of wlen once sae or the end of phase 2 has been seen, and three delay stages
+* more. In a read this covers the sense and output latches, and in a write the fall of the word line.
+xendn sae p2end endn vddp vdd vss nor2
+xend endn wlen wend vddp vdd vss nor2
+xd1 wend d1 vddp vdd vss dly
+xd2 d1 d2 vddp vdd vss dly
+xd3 d2 d3 vddp vdd vss dly
+xdone d3 ackb done vddp vdd vss nor2 wn=0.3u wp=1.2u
+.ends

@@ -1,0 +1,158 @@
+import numpy as np
+import pytest
+
+from measure.macro import judge, load_cells
+from measure.waves import WaveError, crossings, integrate, load_wrdata
+
+VDD = 0.8
+PERIOD = 50e-9
+STEP = 0.05e-9
+
+
+def ramp_wave(time, events, initial=0.0):
+    """A rail-to-rail signal that moves to each (time, level) of events with a 0.2 ns edge."""
+    points_t, points_v = [0.0], [initial]
+    for when, level in events:
+        points_t += [when, when + 0.2e-9]
+        points_v += [points_v[-1], level]
+    return np.interp(time, points_t, points_v)
+
+
+def schedule(reads):
+    """An iso cycle, a write of word 5, then reads of word 5 with the given expected values."""
+    cycles = [{"kind": "iso", "edge": 10e-9},
+              {"kind": "write", "addr": 5, "data": 0b1010, "edge": 60e-9}]
+    for index, expect in enumerate(reads):
+        cycles.append({"kind": "read", "addr": 5, "expect": expect, "edge": 110e-9 + index * PERIOD})
+    cycles[1]["iso"] = 0
+    cells = ["cell_w5_b0", "cell_w5_b1"]
+    return {"period": PERIOD, "strobe": 25e-9, "cycles": cycles, "cells": cells,
+            "final": [0b10, 0, 0, 0, 0, 0, 0, 0]}
+
+
+def waves_for(sched, q_events, wl_events=None, current=-10e-6):
+    stop = sched["cycles"][-1]["edge"] + PERIOD
+    time = np.arange(0, stop + STEP, STEP)
+    clock = []
+    for cycle in sched["cycles"]:
+        clock += [(cycle["edge"] - 0.1e-9, VDD), (cycle["edge"] + 25e-9, 0.0)]
+    waves = {"time": time, "v(clk)": ramp_wave(time, clock), "i(vvdd)": np.full_like(time, current)}
+    for bit in range(4):
+        waves[f"v(q{bit})"] = ramp_wave(time, q_events.get(bit, []))
+    wl_events = wl_events if wl_events is not None else {
+        1: [(c["edge"] + 2e-9, VDD) for c in sched["cycles"][1:]]}
+    for row in range(16):
+        events = []
+        for rise, level in wl_events.get(row, []):
+            events += [(rise, level), (rise + 3e-9, 0.0)]
+        waves[f"v(xmac.wl{row})"] = ramp_wave(time, events)
+    return waves
+
+
+def good_cells():
+    return {"cell_w5_b0.q": 0.0, "cell_w5_b0.qb": VDD, "cell_w5_b1.q": VDD, "cell_w5_b1.qb": 0.0}
+
+
+def test_clean_run_has_no_errors_and_known_access_and_energy():
+    sched = schedule([0b1010, 0b0101])
+    q = {1: [(110e-9 + 7e-9, VDD), (160e-9 + 7e-9, 0.0)], 3: [(117e-9, VDD), (167e-9, 0.0)],
+         0: [(167e-9, VDD)], 2: [(167e-9, VDD)]}
+    result = judge(sched, waves_for(sched, q), good_cells(), VDD)
+    assert result["errors"] == 0, result["counts"]
+    assert result["access_ns"] == pytest.approx(7.0 + 0.1, abs=0.05)
+    # 10 uA for 50 ns at 0.8 V
+    assert result["read_energy_fj"] == pytest.approx(400.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(5e-9, 9e-9), (9e-9, 5e-9)])
+def test_worst_access_in_either_order(first, second):
+    sched = schedule([0b1111, 0b0000])
+    q = {bit: [(110e-9 + first, VDD), (160e-9 + second, 0.0)] for bit in range(4)}
+    cells = {"cell_w5_b0.q": 0.0, "cell_w5_b0.qb": VDD, "cell_w5_b1.q": VDD, "cell_w5_b1.qb": 0.0}
+    result = judge(sched, waves_for(sched, q), cells, VDD)
+    assert result["counts"]["read"] == 0
+    assert result["access_ns"] == pytest.approx(9.1, abs=0.05)
+
+
+def test_late_read_is_an_error_and_not_timed():
+    sched = schedule([0b0001])
+    result = judge(sched, waves_for(sched, {0: [(110e-9 + 30e-9, VDD)]}), good_cells(), VDD)
+    assert result["counts"]["read"] >= 1
+    assert result["access_ns"] is None
+
+
+def test_wrong_direction_is_an_error():
+    sched = schedule([0b0001, 0b0000])
+    q = {0: [(117e-9, VDD), (167e-9, 0.0)], 1: [(167e-9, VDD)]}
+    result = judge(sched, waves_for(sched, q), good_cells(), VDD)
+    assert result["counts"]["read"] >= 2
+
+
+def test_q_change_in_a_write_is_a_glitch():
+    sched = schedule([0b0001])
+    q = {0: [(65e-9, VDD)]}
+    result = judge(sched, waves_for(sched, q), good_cells(), VDD)
+    assert result["counts"]["q_glitch"] == 1
+
+
+def test_word_line_pulses_counted_per_cycle():
+    sched = schedule([0b0000])
+    extra = {1: [(62e-9, VDD), (70e-9, VDD), (112e-9, VDD)]}
+    assert judge(sched, waves_for(sched, {}, extra), good_cells(), VDD)["counts"]["wl_pulse"] == 1
+    wrong_row = {1: [(62e-9, VDD)], 2: [(112e-9, VDD)]}
+    assert judge(sched, waves_for(sched, {}, wrong_row), good_cells(), VDD)["counts"]["wl_pulse"] == 2
+    none_in_iso = {1: [(12e-9, VDD), (62e-9, VDD), (112e-9, VDD)]}
+    assert judge(sched, waves_for(sched, {}, none_in_iso), good_cells(), VDD)["counts"]["wl_pulse"] == 1
+
+
+def test_end_compare_counts_flipped_and_undecided_cells():
+    sched = schedule([0b0000])
+    cells = good_cells()
+    cells["cell_w5_b1.q"], cells["cell_w5_b1.qb"] = 0.0, VDD
+    assert judge(sched, waves_for(sched, {}), cells, VDD)["counts"]["cell"] == 1
+    cells = good_cells()
+    cells["cell_w5_b0.q"] = cells["cell_w5_b0.qb"] = VDD / 2
+    assert judge(sched, waves_for(sched, {}), cells, VDD)["counts"]["cell"] == 1
+
+
+def test_missing_cell_or_clock_edge_fails():
+    sched = schedule([0b0000])
+    waves = waves_for(sched, {})
+    with pytest.raises(WaveError):
+        judge(sched, waves, {"cell_w5_b0.q": 0.0}, VDD)
+    waves["v(clk)"] = np.zeros_like(waves["time"])
+    with pytest.raises(WaveError):
+        judge(sched, waves, good_cells(), VDD)
+
+
+def test_wrdata_reader(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" time v(a)\n 0 0\n 1e-9 0.8\n")
+    assert list(load_wrdata(good)["v(a)"]) == [0.0, 0.8]
+    for text in ("", " time v(a)\n 0 0 1\n", " time v(a)\n 0 x\n", " time v(a)\n 1 0\n 0 1\n"):
+        bad = tmp_path / "bad.txt"
+        bad.write_text(text)
+        with pytest.raises(WaveError):
+            load_wrdata(bad)
+    with pytest.raises(WaveError):
+        load_wrdata(tmp_path / "missing.txt")
+
+
+def test_cells_reader(tmp_path):
+    path = tmp_path / "cells.txt"
+    path.write_text("v(xmac.xc0.q)[last] = 8.000000e-01\nv(xmac.xc0.qb)[last] = 1.0e-03\n")
+    assert load_cells(path) == {"xmac.xc0.q": 0.8, "xmac.xc0.qb": 0.001}
+    path.write_text("v(xmac.xc0.q)[last] = 8.0e-01\nnonsense\n")
+    with pytest.raises(WaveError):
+        load_cells(path)
+
+
+def test_crossings_and_integral():
+    time = np.linspace(0, 10, 11)
+    values = np.array([0, 0, 1, 1, 1, 0, 0, 0, 0, 0, 0], dtype=float)
+    at, direction = crossings(time, values, 0.5)
+    assert list(at) == pytest.approx([1.5, 4.5])
+    assert list(direction) == [1, -1]
+    assert integrate(time, np.full(11, 2.0), 1.0, 4.0) == pytest.approx(6.0)
+    with pytest.raises(WaveError):
+        integrate(time, values, 5.0, 20.0)

@@ -2,11 +2,12 @@ crossvt7 cell_write bench: selected row with phase 1 at 60% and 150% of T1, and 
 .include $ROOT/spice/bitcell7t.sp
 .include $ROOT/spice/gates.sp
 
-* The first transient has a write from wlgen, which gives T1 and T2, and then two writes from the
-* bench sources, which give rowdec's delay from their edges. Three judged transients follow, each
-* with two writes, and .control sets their edges from those figures. The edges are altered only
-* between transients, because a PWL altered in a paused run loses its breakpoints.
-.param start=2n window=20n calibrate=26n edge=0.1n
+* One transient, paused twice. wlgen makes the first write, which gives T1 and T2. A calibration
+* write from the bench sources follows and gives rowdec's delay from their edges, and the six
+* judged writes are timed from those figures. A PWL altered in a paused run sets no breakpoint until
+* it reaches the next point of its old waveform, so every altered source keeps a point at the time
+* it is handed over and stays flat until then.
+.param start=2n switch=20n handover=22n edge=0.1n
 
 * Plain Newton never converges on this netlist and costs about a thousand iterations before the
 * fallback succeeds, so the operating point starts with gmin stepping.
@@ -95,10 +96,10 @@ xrow 0 0 0 0 wlen wp1 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 w
 xgen aclk vdd 0 genwlen genwp1 sae done vdd vdd 0 wlgen
 xwsae sae 0 cparasitic c=10f
 
-* WLEN and WP1 reach rowdec through transmission gates, from wlgen in the first part and from
+* WLEN and WP1 reach rowdec through transmission gates, from wlgen until the switch and from the
 * bench sources after it. Both paths see the same gates.
-vgen gen 0 pwl(0 {vdd} {start+window+1n} {vdd} {start+window+1n+edge} 0)
-vgenb genb 0 pwl(0 0 {start+window+1n} 0 {start+window+1n+edge} {vdd})
+vgen gen 0 pwl(0 {vdd} {switch} {vdd} {switch+edge} 0)
+vgenb genb 0 pwl(0 0 {switch} 0 {switch+edge} {vdd})
 xtgen genwlen gen wlen 0 sg13_lv_nmos w=2u l=0.13u
 xtgep genwlen genb wlen vdd sg13_lv_pmos w=4u l=0.13u
 xtsen srcwlen genb wlen 0 sg13_lv_nmos w=2u l=0.13u
@@ -109,31 +110,23 @@ xtspn srcwp1 genb wp1 0 sg13_lv_nmos w=2u l=0.13u
 xtspp srcwp1 gen wp1 vdd sg13_lv_pmos w=4u l=0.13u
 
 * bench sources, each through 500 ohm with 100 ps edges
-* The two calibration writes have 2 ns of phase 1, and 0.35 ns and 1.9 ns of phase 2.
-* The WL fall comes later after a short phase 2, because WLRB's rise still kicks WL up, so the
-* delay to it is interpolated between the two.
-vwlen srcwlen_in 0 pwl(0 0 {calibrate} 0 {calibrate+edge} {vdd} {calibrate+2.5n} {vdd}
-+ {calibrate+2.5n+edge} 0 {calibrate+6n} 0 {calibrate+6n+edge} {vdd} {calibrate+10n} {vdd}
-+ {calibrate+10n+edge} 0)
+* aclk stays high after wlgen's write, so wlgen rests with WLEN and WP1 low.
+vwlen srcwlen_in 0 pwl(0 0 {handover} 0)
 rwlen srcwlen_in srcwlen 500
-vwp1 srcwp1_in 0 pwl(0 0 {calibrate} 0 {calibrate+edge} {vdd} {calibrate+2n} {vdd}
-+ {calibrate+2n+edge} 0 {calibrate+6n} 0 {calibrate+6n+edge} {vdd} {calibrate+8n} {vdd}
-+ {calibrate+8n+edge} 0)
+vwp1 srcwp1_in 0 pwl(0 0 {handover} 0)
 rwp1 srcwp1_in srcwp1 500
-vaclk aclk_in 0 pwl(0 0 {start} 0 {start+edge} {vdd} {start+window} {vdd} {start+window+edge} 0)
+vaclk aclk_in 0 pwl(0 0 {start} 0 {start+edge} {vdd})
 raclk aclk_in aclk 500
-vaccess access_in 0 pwl(0 0 {start} 0 {start+edge} {vdd} {start+window} {vdd} {start+window+edge} 0
-+ {calibrate-1n} 0 {calibrate-1n+edge} {vdd} {calibrate+4n} {vdd} {calibrate+4n+edge} 0
-+ {calibrate+5n} 0 {calibrate+5n+edge} {vdd} {calibrate+12.5n} {vdd} {calibrate+12.5n+edge} 0)
+vaccess access_in 0 pwl(0 0 {start} 0 {start+edge} {vdd} {switch-1n} {vdd} {switch-1n+edge} 0 {handover} 0)
 rpreb access_in preb 500
 rwsel access_in wsel 500
 rwen access_in wen 500
 
-* data: bits 0 and 2 write 1 and bits 1 and 3 write 0 in the first slot, the reverse in the second
-veven even_in 0 pwl(0 {vdd} 1 {vdd})
-vevenb evenb_in 0 pwl(0 0 1 0)
-vodd odd_in 0 pwl(0 0 1 0)
-voddb oddb_in 0 pwl(0 {vdd} 1 {vdd})
+* data: bits 0 and 2 write 1 and bits 1 and 3 write 0 until the judged writes, which alternate
+veven even_in 0 pwl(0 {vdd} {handover} {vdd})
+vevenb evenb_in 0 pwl(0 0 {handover} 0)
+vodd odd_in 0 pwl(0 0 {handover} 0)
+voddb oddb_in 0 pwl(0 {vdd} {handover} {vdd})
 rd0 even_in d0 500
 rnd0 evenb_in nd0 500
 rd1 odd_in d1 500
@@ -153,112 +146,122 @@ rnd3 oddb_in nd3 500
 .ic v(xc13.q)=0 v(xc13.qb)={vdd} v(xc14.q)={vdd} v(xc14.qb)=0 v(xc15.q)=0 v(xc15.qb)={vdd}
 
 .control
-save v(vdd) v(wl0) v(wlrb0) v(wlen) v(wp1) v(d0) v(d1) v(d2) v(d3)
-+ v(xc0.q) v(xc0.qb) v(xc1.q) v(xc1.qb) v(xc2.q) v(xc2.qb) v(xc3.q) v(xc3.qb)
-+ v(xc4.q) v(xc4.qb) v(xc5.q) v(xc5.qb) v(xc6.q) v(xc6.qb) v(xc7.q) v(xc7.qb)
-+ v(xc8.q) v(xc8.qb) v(xc9.q) v(xc9.qb) v(xc10.q) v(xc10.qb) v(xc11.q) v(xc11.qb)
+save v(vdd) v(wl0) v(wlrb0) v(d0) v(d1) v(d2) v(d3) v(xc0.q) v(xc0.qb) v(xc1.q) v(xc1.qb) v(xc2.q)
++ v(xc2.qb) v(xc3.q) v(xc3.qb) v(xc4.q) v(xc4.qb) v(xc5.q) v(xc5.qb) v(xc6.q) v(xc6.qb) v(xc7.q)
++ v(xc7.qb) v(xc8.q) v(xc8.qb) v(xc9.q) v(xc9.qb) v(xc10.q) v(xc10.qb) v(xc11.q) v(xc11.qb)
 + v(xc12.q) v(xc12.qb) v(xc13.q) v(xc13.qb) v(xc14.q) v(xc14.qb) v(xc15.q) v(xc15.qb)
 set wr_singlescale
 set wr_vecnames
 
-* T1 and T2 from wlgen, then rowdec's delay from each bench source edge
-tran 1n 40n
+* wlgen's write
+stop when time > 20.5n
+tran 1n 400n 0 2n
 let supply = v(vdd)[0]
 let half = supply / 2
+let edge = 0.1n
 meas tran wlrise when v(wl0)=$&half rise=1
 meas tran wlrbrise when v(wlrb0)=$&half rise=1
 meas tran wlfall when v(wl0)=$&half fall=1
+let t1 = wlrbrise - wlrise
+let t2 = wlfall - wlrbrise
+
+* calibration write of the stored data, phase 1 at T1 and phase 2 at 0.8 T2
+* The data for the first judged write change as the access ends, so that one edge serves both.
+* window and calibration repeat switch-1n and handover from the .param line.
+let window = 19n
+let calibration = 22n
+let access0 = calibration + 0.2n
+let access1 = access0 + edge
+let calon = calibration + 1.5n
+let calon1 = calon + edge
+let calp1 = calon + t1
+let calp11 = calp1 + edge
+let caloff = calp1 + 0.8*t2
+let caloff1 = caloff + edge
+let caldone = caloff + 1.5n
+let caldone1 = caldone + edge
+let pause = caldone + 1n
+let handover = pause + 1.5n
+alter @vwlen[pwl] = [ 0 0 $&calon 0 $&calon1 $&supply $&caloff $&supply $&caloff1 0 $&handover 0 ]
+alter @vwp1[pwl] = [ 0 0 $&calon 0 $&calon1 $&supply $&calp1 $&supply $&calp11 0 $&handover 0 ]
+alter @vaccess[pwl] = [ 0 0 $&access0 0 $&access1 $&supply $&caldone $&supply $&caldone1 0 $&handover 0 ]
+alter @veven[pwl] = [ 0 $&supply $&caldone $&supply $&caldone1 0 $&handover 0 ]
+alter @vevenb[pwl] = [ 0 0 $&caldone 0 $&caldone1 $&supply $&handover $&supply ]
+alter @vodd[pwl] = [ 0 0 $&caldone 0 $&caldone1 $&supply $&handover $&supply ]
+alter @voddb[pwl] = [ 0 $&supply $&caldone $&supply $&caldone1 0 $&handover 0 ]
+delete all
+stop when time > $&pause
+resume
+
+* rowdec's delays from the source edges
 meas tran calrise when v(wl0)=$&half rise=2
 meas tran calrbrise when v(wlrb0)=$&half rise=2
 meas tran calfall when v(wl0)=$&half fall=2
-meas tran longrbrise when v(wlrb0)=$&half rise=3
-meas tran longfall when v(wl0)=$&half fall=3
-wrdata cell_write_gen.txt v(wl0) v(wlrb0) v(wlen) v(wp1)
-let t1 = wlrbrise - wlrise
-let t2 = wlfall - wlrbrise
-let edge = 0.1e-9
-let ondelay = calrise - 26e-9 - edge/2
-let p1delay = calrbrise - 28e-9 - edge/2
-let shortphase = calfall - calrbrise
-let longphase = longfall - longrbrise
-let shortdelay = calfall - 28.5e-9 - edge/2
-let longdelay = longfall - 36e-9 - edge/2
-let slot = 1.5*t1 + t2 + 9e-9
-let stop = 2*slot
-let dataswitch = slot - 2e-9
-let dataswitchend = dataswitch + edge
-print t1 t2 slot > cell_write_timing.txt
+let ondelay = calrise - calon - edge/2
+let p1delay = calrbrise - calp1 - edge/2
+let offdelay = calfall - caloff - edge/2
 
-* judged transients: bench sources only, no wlgen access
-alter @vgen[pwl] = [ 0 0 1e-9 0 ]
-alter @vgenb[pwl] = [ 0 $&supply 1e-9 $&supply ]
-alter @vaclk[pwl] = [ 0 0 1e-9 0 ]
-alter @veven[pwl] = [ 0 $&supply $&dataswitch $&supply $&dataswitchend 0 ]
-alter @vevenb[pwl] = [ 0 0 $&dataswitch 0 $&dataswitchend $&supply ]
-alter @vodd[pwl] = [ 0 0 $&dataswitch 0 $&dataswitchend $&supply ]
-alter @voddb[pwl] = [ 0 $&supply $&dataswitch $&supply $&dataswitchend 0 ]
-
-* Vectors live in the plot of their transient, so the schedule is carried in variables.
-set supply = "$&supply"
-set edge = "$&edge"
-set slot = "$&slot"
-set stop = "$&stop"
-set t1 = "$&t1"
-set t2 = "$&t2"
-set ondelay = "$&ondelay"
-set p1delay = "$&p1delay"
-set shortphase = "$&shortphase"
-set longphase = "$&longphase"
-set shortdelay = "$&shortdelay"
-set longdelay = "$&longdelay"
-
-* phase 1 at 60% and 150% of T1, then phase 2 at 60% of T2
-* In each slot WL rises at 2 ns. Precharge, write mux and driver follow WL down 1.5 ns later.
-set conditions = ( p1short p1long p2short )
-set phase1 = ( 0.6 1.5 1 )
-set phase2 = ( 1 1 0.6 )
-set index = 1
-repeat 3
-  let wlon = 2e-9 - $ondelay - $edge/2
-  let wp1off = 2e-9 + $phase1[$index]*$t1 - $p1delay - $edge/2
-  let target = $phase2[$index]*$t2
-  let share = (target - $shortphase) / ($longphase - $shortphase)
-  if share > 1
-    let share = 1
+* Judged writes, two for each condition: phase 1 at 0.6 and 1.5 T1, then phase 2 at 0.6 T2. Each
+* flips every selected cell, starting from the pattern written above. In each slot WL rises at 2 ns,
+* and precharge, write mux and driver follow WL down 1.5 ns later, with the next slot's data.
+let slot = 1.5*t1 + t2 + 7n
+let first = handover + 0.5n
+compose phase1 values 0.6 0.6 1.5 1.5 1 1
+compose phase2 values 1 1 1 1 0.6 0.6
+set wlpoints = ( 0 0 )
+set p1points = ( 0 0 )
+set accesspoints = ( 0 0 )
+set evenpoints = ( 0 0 )
+set evenbpoints = ( 0 $&supply )
+set oddpoints = ( 0 $&supply )
+set oddbpoints = ( 0 0 )
+let index = 0
+while index < 6
+  let begin = first + index*slot
+  let odd = index - 2*floor(index/2)
+  let evenlevel = odd*supply
+  let oddlevel = supply - evenlevel
+  let on0 = begin + 0.2n
+  let on1 = on0 + edge
+  let wlat = begin + 2n
+  let rbat = wlat + phase1[index]*t1
+  let fallat = rbat + phase2[index]*t2
+  let wlon = wlat - ondelay - edge/2
+  let wlon1 = wlon + edge
+  let p1off = rbat - p1delay - edge/2
+  let p1off1 = p1off + edge
+  let wloff = fallat - offdelay - edge/2
+  let wloff1 = wloff + edge
+  let done = fallat + 1.5n
+  let done1 = done + edge
+  set wlpoints = ( $wlpoints $&wlon 0 $&wlon1 $&supply $&wloff $&supply $&wloff1 0 )
+  set p1points = ( $p1points $&wlon 0 $&wlon1 $&supply $&p1off $&supply $&p1off1 0 )
+  set accesspoints = ( $accesspoints $&on0 0 $&on1 $&supply $&done $&supply $&done1 0 )
+  if index < 5
+    set evenpoints = ( $evenpoints $&done $&evenlevel $&done1 $&oddlevel )
+    set evenbpoints = ( $evenbpoints $&done $&oddlevel $&done1 $&evenlevel )
+    set oddpoints = ( $oddpoints $&done $&oddlevel $&done1 $&evenlevel )
+    set oddbpoints = ( $oddbpoints $&done $&evenlevel $&done1 $&oddlevel )
   end
-  if share < 0
-    let share = 0
-  end
-  let offdelay = $shortdelay + share*($longdelay - $shortdelay)
-  let wloff = 2e-9 + $phase1[$index]*$t1 + target - offdelay - $edge/2
-  let done = 2e-9 + $phase1[$index]*$t1 + $phase2[$index]*$t2 + 1.5e-9
-  let on1 = wlon + $edge
-  let on2 = wlon + $slot
-  let on3 = on2 + $edge
-  let p1 = wp1off + $edge
-  let p2 = wp1off + $slot
-  let p3 = p2 + $edge
-  let off1 = wloff + $edge
-  let off2 = wloff + $slot
-  let off3 = off2 + $edge
-  let access0 = 0.2e-9
-  let access1 = access0 + $edge
-  let access2 = access0 + $slot
-  let access3 = access2 + $edge
-  let done1 = done + $edge
-  let done2 = done + $slot
-  let done3 = done2 + $edge
-  alter @vwlen[pwl] = [ 0 0 $&wlon 0 $&on1 $supply $&wloff $supply $&off1 0 $&on2 0 $&on3 $supply $&off2 $supply $&off3 0 ]
-  alter @vwp1[pwl] = [ 0 0 $&wlon 0 $&on1 $supply $&wp1off $supply $&p1 0 $&on2 0 $&on3 $supply $&p2 $supply $&p3 0 ]
-  alter @vaccess[pwl] = [ 0 0 $&access0 0 $&access1 $supply $&done $supply $&done1 0 $&access2 0 $&access3 $supply $&done2 $supply $&done3 0 ]
-  tran 1n $stop
-  wrdata cell_write_$conditions[$index].txt v(wl0) v(wlrb0) v(d0) v(d1) v(d2) v(d3)
-+ v(xc0.q) v(xc0.qb) v(xc1.q) v(xc1.qb) v(xc2.q) v(xc2.qb) v(xc3.q) v(xc3.qb)
-+ v(xc4.q) v(xc4.qb) v(xc5.q) v(xc5.qb) v(xc6.q) v(xc6.qb) v(xc7.q) v(xc7.qb)
-+ v(xc8.q) v(xc8.qb) v(xc9.q) v(xc9.qb) v(xc10.q) v(xc10.qb) v(xc11.q) v(xc11.qb)
-+ v(xc12.q) v(xc12.qb) v(xc13.q) v(xc13.qb) v(xc14.q) v(xc14.qb) v(xc15.q) v(xc15.qb)
-  let next = $index + 1
-  set index = "$&next"
+  let index = index + 1
 end
+alter @vwlen[pwl] = [ $wlpoints ]
+alter @vwp1[pwl] = [ $p1points ]
+alter @vaccess[pwl] = [ $accesspoints ]
+alter @veven[pwl] = [ $evenpoints ]
+alter @vevenb[pwl] = [ $evenbpoints ]
+alter @vodd[pwl] = [ $oddpoints ]
+alter @voddb[pwl] = [ $oddbpoints ]
+let finish = first + 6*slot
+delete all
+stop when time > $&finish
+resume
+
+print t1 t2 slot first window > cell_write_timing.txt
+wrdata cell_write.txt v(wl0) v(wlrb0) v(d0) v(d1) v(d2) v(d3) v(xc0.q) v(xc0.qb) v(xc1.q) v(xc1.qb)
++ v(xc2.q) v(xc2.qb) v(xc3.q) v(xc3.qb) v(xc4.q) v(xc4.qb) v(xc5.q) v(xc5.qb) v(xc6.q) v(xc6.qb)
++ v(xc7.q) v(xc7.qb) v(xc8.q) v(xc8.qb) v(xc9.q) v(xc9.qb) v(xc10.q) v(xc10.qb) v(xc11.q) v(xc11.qb)
++ v(xc12.q) v(xc12.qb) v(xc13.q) v(xc13.qb) v(xc14.q) v(xc14.qb) v(xc15.q) v(xc15.qb)
+rusage all
 .endc
 .end

@@ -5,8 +5,9 @@
 .param tw=10n tr=60n
 .csparam tr={tr} late={tr+20n}
 
-* Source stepping straight away: wlgen with wr high fails gmin stepping and costs 2,000 iterations.
-.option gminsteps=100
+* The operating point fails gmin stepping (wlgen with its phase chains), so go straight to source
+* stepping, and give up direct iteration early, which lets source stepping converge more often.
+.option gminsteps=100 itl1=30
 
 vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}
@@ -81,9 +82,22 @@ xq so qn vdd vdd vss inv
 .ic v(xcol.xleg.xc12.qb)={vdd} v(xcol.xleg.xc12.q)=0 v(xcol.xleg.xc13.qb)={vdd} v(xcol.xleg.xc13.q)=0 v(xcol.xleg.xc14.qb)={vdd} v(xcol.xleg.xc14.q)=0 v(xcol.xleg.xc15.qb)={vdd} v(xcol.xleg.xc15.q)=0
 
 .control
-save v(vdd) v(bl) v(blb) v(dl) v(dlb) v(sae) v(so) v(xcol.xleg.xc0.q) v(xcol.xleg.xc0.qb)
+save v(vdd) v(bl) v(blb) v(dl) v(dlb) v(sae) v(so) v(xcol.xleg.xc0.qb)
++ v(xcol.xleg.xc0.q) v(xcol.xleg.xc1.q) v(xcol.xleg.xc2.q) v(xcol.xleg.xc3.q) v(xcol.xleg.xc4.q) v(xcol.xleg.xc5.q) v(xcol.xleg.xc6.q) v(xcol.xleg.xc7.q) v(xcol.xleg.xc8.q) v(xcol.xleg.xc9.q) v(xcol.xleg.xc10.q) v(xcol.xleg.xc11.q) v(xcol.xleg.xc12.q) v(xcol.xleg.xc13.q) v(xcol.xleg.xc14.q) v(xcol.xleg.xc15.q)
 tran 2n 85n
 let half = v(vdd)[0] / 2
+
+* A failed operating point falls back to a transient one that drops the cell states, so check them.
+if v(xcol.xleg.xc0.q)[0] < half
+  echo Error: row 0 did not start at 1
+end
+let stray = v(xcol.xleg.xc1.q)[0] + v(xcol.xleg.xc2.q)[0] + v(xcol.xleg.xc3.q)[0] + v(xcol.xleg.xc4.q)[0] + v(xcol.xleg.xc5.q)[0]
+let stray = stray + v(xcol.xleg.xc6.q)[0] + v(xcol.xleg.xc7.q)[0] + v(xcol.xleg.xc8.q)[0] + v(xcol.xleg.xc9.q)[0] + v(xcol.xleg.xc10.q)[0]
+let stray = stray + v(xcol.xleg.xc11.q)[0] + v(xcol.xleg.xc12.q)[0] + v(xcol.xleg.xc13.q)[0] + v(xcol.xleg.xc14.q)[0] + v(xcol.xleg.xc15.q)[0]
+if stray > half
+  echo Error: rows 1 to 15 did not all start at 0
+end
+
 meas tran sense when v(sae)=$&half rise=1 from=$&tr
 meas tran bl_sense find v(bl) at=$&sense
 meas tran blb_sense find v(blb) at=$&sense

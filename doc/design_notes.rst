@@ -3,3 +3,67 @@ Design notes
 
 Each entry is a failure met while designing, with its cause and the fix that is now in the design.
 
+Whole-macro transient stopped with a time step too small
+--------------------------------------------------------
+
+The first whole-macro runs at the default reltol stopped with "timestep too small" one or two
+nanoseconds after a clock edge, at different edges for different options. The nodes that moved in
+the last steps were the CS and WE latches of ctrl and the internal gate nodes of the kit's PSP
+devices. A shunt capacitance on every node made it fail earlier, a shunt conductance later. A
+tighter reltol (2e-4) ran through. The kit's MIM capacitor on VDDP (55 mohm in series) also
+stopped the run, and was replaced by an NMOS gate capacitor of the same value. The whole-macro
+decks set reltol=2e-4 and noopiter themselves.
+
+Operating point of the whole macro took minutes
+-----------------------------------------------
+
+Plain Newton never converged on the operating point of the whole macro with its 256 preloaded cells,
+and ngspice spent about 2,000 iterations in the fallbacks before gmin stepping succeeded (four to
+eight minutes). With noopiter the operating point goes straight to gmin stepping.
+
+Write of 0 did not flip in phase 1 at sf_cold
+---------------------------------------------
+
+With a 0.2 um PGL the floating Qb was kicked about 0.15 V below ground as WLRB and Q fell, which
+gave PUL 0.9 V of gate drive against a weak cold NMOS, and a bitline left at about 0.1 V by a narrow
+write mux made it worse. PGL is now 0.8 um with PDL at 1.2 um, and the write mux is 2 um, so the
+bitline stays within about 30 mV of ground.
+
+Write of 1 failed under mismatch with a wider PUR
+-------------------------------------------------
+
+With PUR at 0.3 um, 2 of 40 samples at sf_cold did not write a 1 even with an 8 ns phase 2. PUR is
+now at minimum width, with PGR 0.6 um, PMR 0.45 um and PDR 0.9 um.
+
+Word line fell late after SAE
+-----------------------------
+
+The word line fell 0.8 ns after SAE because wlen went through a NAND3 with a heavy fanout. The
+address pair is now decoded first so that wlen meets a NAND2, the NOR2 driver is wider and wlen has
+a 5 um inverter.
+
+WLRB fell after WL
+------------------
+
+WLRB fell 0.73 ns after WL, so a write of 1 happened in a 6T window before phase 1. wp1 is now taken
+from wlenb, so that it rises with wlen.
+
+Done came before the word line fell in a write
+----------------------------------------------
+
+At ss_cold done came before WL fell in a write, because its chain started at the end of phase 2 and
+was shorter than the word-line fall path. done now starts at the fall of wlen, qualified by sae or
+the end of phase 2.
+
+Slow wake with a small weak switch
+----------------------------------
+
+With a 2 um weak switch VDDP took 63 ns to reach 95% at ss_cold. A 5 um switch takes 35 ns.
+
+Judged write phases came out short in cell_write
+------------------------------------------------
+
+The bench placed its WP1 edges with rowdec delays measured on the slower edges of wlgen, so the
+judged phases came out 13% short. Calibration writes from the bench sources now give rowdec's delay
+for the bench's own edges. A PWL source altered while a run is paused also lost its breakpoints,
+so edges are only altered between transients.

@@ -1,6 +1,11 @@
 """Judge a cell_write run: selected cells not written and half-selected cells flipped, with margins.
 
 Usage: python3 -m measure.cell_write (the run folder is $SIGNOFF_DIR, the supply $SIGNOFF_VDD).
+
+A verdict is the signed Q - Qb toward the intended value 0.5 ns before the end of its slot, when
+the cell has settled. A margin is the same difference taken while the write is still under way:
+for a selected cell at the end of the phase that writes its value (the 50% rise of WLRB for a 0,
+the 50% fall of WL for a 1), and for a half-selected cell the lesser of the two.
 """
 import os
 import sys
@@ -12,16 +17,16 @@ from measure.waves import WaveError, crossings, load_wrdata, value_at
 
 CELLS = 16
 SELECTS = 4
-SLOTS = 2
 SETTLE = 0.5e-9
-WINDOW_END = 22e-9
+QUIET = 2e-9
 
-# condition: file, phase 1 in T1, phase 2 in T2
+# condition: phase 1 in T1, phase 2 in T2; two slots each, in this order
 CONDITIONS = {
     "p1short": (0.6, 1.0),
     "p1long": (1.5, 1.0),
     "p2short": (1.0, 0.6),
 }
+SLOTS_PER_CONDITION = 2
 
 # Judged phases must come within this of their targets, or the run proves nothing.
 PHASE_TOLERANCE = 0.04
@@ -42,7 +47,7 @@ def read_timing(path):
             values[name.strip()] = float(number)
         except ValueError as error:
             raise WaveError(f"{path}: unreadable line {line!r}") from error
-    for name in ("t1", "t2", "slot"):
+    for name in ("t1", "t2", "slot", "first", "window"):
         if name not in values or not np.isfinite(values[name]) or values[name] <= 0:
             raise WaveError(f"{path}: no positive {name}")
     return values
@@ -70,9 +75,9 @@ def phases(waves, vdd, start, stop):
     return wl_rise, wlrb_rise, wl_fall
 
 
-def measure_t1_t2(waves, vdd):
-    wl_rise, wlrb_rise, wl_fall = phases(waves, vdd, 0.0, WINDOW_END)
-    if wl_fall > WINDOW_END - 1e-9:
+def measure_t1_t2(waves, vdd, window):
+    wl_rise, wlrb_rise, wl_fall = phases(waves, vdd, 0.0, window)
+    if wl_fall > window - 1e-9:
         raise WaveError("wlgen's word line did not fall before the access window closed")
     return wlrb_rise - wl_rise, wl_fall - wlrb_rise
 
@@ -82,43 +87,77 @@ def check_phase(achieved, target, what):
         raise WaveError(f"{what} came out {achieved * 1e9:.3f} ns against {target * 1e9:.3f} ns")
 
 
-def judge(waves, vdd, t1, t2, slot, phase1, phase2):
-    """Signed margins in volts, toward the intended value, of (cell, selected) after each slot."""
+def difference(waves, cell):
+    return waves[f"v(xc{cell}.q)"] - waves[f"v(xc{cell}.qb)"]
+
+
+def check_held(waves, first):
+    """Half-selected cells must still hold their initial data when the judged writes begin."""
     time = waves["time"]
-    margins = []
-    for index in range(SLOTS):
-        start, stop = index * slot, (index + 1) * slot
-        wl_rise, wlrb_rise, wl_fall = phases(waves, vdd, start, stop)
-        check_phase(wlrb_rise - wl_rise, phase1 * t1, f"phase 1 of slot {index + 1}")
-        check_phase(wl_fall - wlrb_rise, phase2 * t2, f"phase 2 of slot {index + 1}")
-        instant = stop - SETTLE
-        if wl_fall > instant - 2e-9:
-            raise WaveError(f"slot {index + 1} leaves no time to settle after WL falls")
-        for cell in range(CELLS):
-            difference = waves[f"v(xc{cell}.q)"] - waves[f"v(xc{cell}.qb)"]
-            selected = cell % SELECTS == 0
-            if selected:
-                intended = value_at(time, waves[f"v(d{cell // SELECTS})"], wl_rise) > vdd / 2
-            else:
-                intended = value_at(time, difference, time[0]) > 0
-            sign = 1.0 if intended else -1.0
-            margins.append((cell, selected, sign * value_at(time, difference, instant)))
-    return margins
+    for cell in range(CELLS):
+        if cell % SELECTS == 0:
+            continue
+        dq = difference(waves, cell)
+        if value_at(time, dq, time[0]) * value_at(time, dq, first) <= 0:
+            raise WaveError(f"half-selected cell {cell} changed before the judged writes")
+
+
+def judge(waves, vdd, t1, t2, start, slot, phase1, phase2, index):
+    """(cell, selected, failed, margin in volts or None) for every cell in one slot."""
+    time = waves["time"]
+    stop = start + slot
+    wl_rise, wlrb_rise, wl_fall = phases(waves, vdd, start, stop)
+    check_phase(wlrb_rise - wl_rise, phase1 * t1, f"phase 1 of slot {index + 1}")
+    check_phase(wl_fall - wlrb_rise, phase2 * t2, f"phase 2 of slot {index + 1}")
+    instant = stop - SETTLE
+    if wl_fall > instant - QUIET:
+        raise WaveError(f"slot {index + 1} leaves no time to settle after WL falls")
+    results = []
+    for cell in range(CELLS):
+        dq = difference(waves, cell)
+        selected = cell % SELECTS == 0
+        if selected:
+            intended = value_at(time, waves[f"v(d{cell // SELECTS})"], wl_rise) > vdd / 2
+        else:
+            intended = value_at(time, dq, start) > 0
+        sign = 1.0 if intended else -1.0
+        failed = sign * value_at(time, dq, instant) <= 0
+        at_wlrb = sign * value_at(time, dq, wlrb_rise)
+        at_fall = sign * value_at(time, dq, wl_fall)
+        if not selected:
+            margin = min(at_wlrb, at_fall)
+        elif sign * value_at(time, dq, start) > 0:
+            # The cell already held the value it was given, after an earlier write failed, so
+            # this write proves nothing and counts as failed.
+            failed, margin = True, None
+        else:
+            margin = at_fall if intended else at_wlrb
+        results.append((cell, selected, failed, margin))
+    return results
 
 
 def figures(folder, vdd):
     timing = read_timing(folder / "cell_write_timing.txt")
-    t1, t2 = measure_t1_t2(load_wrdata(folder / "cell_write_gen.txt"), vdd)
+    waves = load_wrdata(folder / "cell_write.txt")
+    t1, t2 = measure_t1_t2(waves, vdd, timing["window"])
     if abs(t1 - timing["t1"]) > 2e-12 or abs(t2 - timing["t2"]) > 2e-12:
         raise WaveError("T1 and T2 from the waveform differ from those the bench scheduled with")
+    check_held(waves, timing["first"])
     judged = {}
+    index = 0
     for condition, (phase1, phase2) in CONDITIONS.items():
-        waves = load_wrdata(folder / f"cell_write_{condition}.txt")
-        judged[condition] = judge(waves, vdd, t1, t2, timing["slot"], phase1, phase2)
+        judged[condition] = []
+        for _ in range(SLOTS_PER_CONDITION):
+            start = timing["first"] + index * timing["slot"]
+            judged[condition] += judge(waves, vdd, t1, t2, start, timing["slot"], phase1, phase2, index)
+            index += 1
 
     def count_and_least(condition, selected):
-        values = [margin for _, chosen, margin in judged[condition] if chosen == selected]
-        return sum(margin < 0 for margin in values), 1e3 * min(values)
+        chosen = [(failed, margin) for _, kind, failed, margin in judged[condition] if kind == selected]
+        margins = [margin for _, margin in chosen if margin is not None]
+        if not margins:
+            raise WaveError(f"no write of {condition} could be judged")
+        return sum(failed for failed, _ in chosen), 1e3 * min(margins)
 
     results = {}
     results["write_fails"], results["write_margin_mv"] = count_and_least("p1short", True)

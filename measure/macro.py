@@ -69,13 +69,14 @@ def judge(schedule, waves, cells, vdd):
         at, direction = crossings(time, waves[f"v(xmac.wl{row})"], half)
         wl_rise.append(at[direction > 0])
 
-    iso_high = cycles[0].get("kind") == "iso"
+    # ISO starts high; a cycle's "iso" entry is the level it takes just after that cycle's edge
+    iso_high = True
     previous = [0] * BITS
     for index, cycle in enumerate(cycles):
         start = edges[index]
         stop = edges[index + 1] if index + 1 < len(edges) else start + period
-        if "iso" in cycle:
-            iso_high = bool(cycle["iso"])
+        rising_iso = cycle.get("iso") == 1 and not iso_high
+        iso_high = bool(cycle.get("iso", iso_high))
         kind = cycle["kind"]
 
         for bit in range(BITS):
@@ -99,10 +100,9 @@ def judge(schedule, waves, cells, vdd):
                         errors["read"] += 1
                 previous[bit] = expect
             else:
-                allowed = 0
-                if iso_high and previous[bit]:
-                    allowed = 1
-                if np.count_nonzero(window) > allowed:
+                # Q may fall once where ISO rises, and must not move otherwise
+                falls = np.count_nonzero(window & (direction < 0))
+                if np.count_nonzero(window) - (min(falls, 1) if rising_iso and previous[bit] else 0):
                     errors["q_glitch"] += 1
                 if iso_high:
                     previous[bit] = 0

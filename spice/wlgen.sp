@@ -45,10 +45,13 @@ xsae saen sae vddp vdd vss inv wn=1.5u wp=3u
 * one stage after aclk, or a read that follows a write sees a short wp1 pulse.
 xwp1 p1end wrb wlenb wp1 vddp vdd vss nor3 wn=0.3u wp=0.9u
 
-* Phase chains, entered only in a write. N1 = 5 delay stages from c0 to p1end and N2 = 4 from p1end
-* to p2end. They were set on one nominal column with the present cell, where a write of 0 flipped by
-* 0.27 T1 and a write of 1 by 0.41 T2 at the worst corner (ss_cold and sf_cold), leaving room for
-* mismatch. Keep N1 odd and N2 even for polarity, or change ld for finer steps.
+* Phase chains, entered only in a write. N1 = 5 delay stages from c0 to p1end and N2 = 8 from p1end
+* to p2end. N1 was set on one nominal column with the present cell, where a write of 0 flipped by
+* 0.27 T1 at the worst corner (ss_cold and sf_cold). N2 was set in the cell_write bench at 0.75 V,
+* where the selected cell's Q and Qb cross 0.45, 0.61 and 0.77 ns after WLRB rises at tt, sf_cold
+* and ss_cold (0.20 to 0.28 T2). A phase 2 cut to 0.6 T2 is still about twice that nominal time,
+* which leaves room for mismatch.
+* Keep N1 odd and N2 even for polarity, or change ld for finer steps.
 xc0 trip wr c0 vddp vdd vss nand2
 xp11 c0 p11 vddp vdd vss dly
 xp12 p11 p12 vddp vdd vss dly
@@ -58,7 +61,11 @@ xp15 p14 p1end vddp vdd vss dly
 xp21 p1end p21 vddp vdd vss dly
 xp22 p21 p22 vddp vdd vss dly
 xp23 p22 p23 vddp vdd vss dly
-xp24 p23 p2end vddp vdd vss dly
+xp24 p23 p24 vddp vdd vss dly
+xp25 p24 p25 vddp vdd vss dly
+xp26 p25 p26 vddp vdd vss dly
+xp27 p26 p27 vddp vdd vss dly
+xp28 p27 p2end vddp vdd vss dly
 
 * Done follows the fall of wlen once sae or the end of phase 2 has been seen, and three delay stages
 * more. In a read this covers the sense and output latches, and in a write the fall of the word line.

@@ -20,11 +20,10 @@ def ramp_wave(time, events, initial=0.0):
 
 def schedule(reads):
     """An iso cycle, a write of word 5, then reads of word 5 with the given expected values."""
-    cycles = [{"kind": "iso", "edge": 10e-9},
+    cycles = [{"kind": "iso", "iso": 0, "edge": 10e-9},
               {"kind": "write", "addr": 5, "data": 0b1010, "edge": 60e-9}]
     for index, expect in enumerate(reads):
         cycles.append({"kind": "read", "addr": 5, "expect": expect, "edge": 110e-9 + index * PERIOD})
-    cycles[1]["iso"] = 0
     cells = ["cell_w5_b0", "cell_w5_b1"]
     return {"period": PERIOD, "strobe": 25e-9, "cycles": cycles, "cells": cells,
             "final": [0b10, 0, 0, 0, 0, 0, 0, 0]}
@@ -156,3 +155,15 @@ def test_crossings_and_integral():
     assert integrate(time, np.full(11, 2.0), 1.0, 4.0) == pytest.approx(6.0)
     with pytest.raises(WaveError):
         integrate(time, values, 5.0, 20.0)
+
+
+def test_q_may_fall_once_where_iso_rises_and_must_stay_low():
+    sched = schedule([0b0001])
+    sched["cycles"].append({"kind": "idle", "iso": 1, "edge": 160e-9})
+    pulses = {1: [(62e-9, VDD), (112e-9, VDD)]}
+    q = {0: [(117e-9, VDD), (161.5e-9, 0.0)]}
+    assert judge(sched, waves_for(sched, q, pulses), good_cells(), VDD)["errors"] == 0
+    late = {0: [(117e-9, VDD)]}
+    assert judge(sched, waves_for(sched, late, pulses), good_cells(), VDD)["counts"]["iso_q"] == 1
+    bounce = {0: [(117e-9, VDD), (161.5e-9, 0.0), (170e-9, VDD), (175e-9, 0.0)]}
+    assert judge(sched, waves_for(sched, bounce, pulses), good_cells(), VDD)["counts"]["q_glitch"] == 1

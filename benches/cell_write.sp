@@ -1,6 +1,7 @@
 crossvt7 cell_write bench: selected row with phase 1 at 60% and 150% of T1, and T2 at 60%
 .include $ROOT/spice/bitcell7t.sp
 .include $ROOT/spice/gates.sp
+.include $ROOT/spice/rowdec.sp
 
 * One transient, paused twice. wlgen makes the first write, which gives T1 and T2. A calibration
 * write from the bench sources follows and gives rowdec's delay from their edges, and the six
@@ -87,10 +88,20 @@ xwdlb2 dlb2 0 cparasitic c=10f
 xwdl3 dl3 0 cparasitic c=10f
 xwdlb3 dlb3 0 cparasitic c=10f
 
-* row decoder, row 0 addressed
-xrow 0 0 0 0 wlen wp1 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ wlrb0 wlrb1 wlrb2 wlrb3 wlrb4 wlrb5 wlrb6 wlrb7 wlrb8 wlrb9 wlrb10 wlrb11 wlrb12 wlrb13 wlrb14
-+ wlrb15 vdd vdd 0 rowdec
+* rowdec's predecoders and the drivers of row 0, which is addressed, and rows 4, 8 and 12, which
+* share its predecode line
+xpre 0 0 0 0 wlen wp1 0 pl0 pl1 pl2 pl3 ph0 ph1 ph2 ph3 wp1g vdd vdd 0 predecode
+xr0 ph0 pl0 wp1g 0 wl0 wlrb0 vdd vdd 0 rowdriver
+xr4 ph1 pl0 wp1g 0 wl4 wlrb4 vdd vdd 0 rowdriver
+xr8 ph2 pl0 wp1g 0 wl8 wlrb8 vdd vdd 0 rowdriver
+xr12 ph3 pl0 wp1g 0 wl12 wlrb12 vdd vdd 0 rowdriver
+
+* The other twelve rows only load wp1g, because their predecode lines and word lines stay put.
+* Their WLRB gates are merged into one finger each of the wp1g PMOS and NMOS and of the NMOS held off
+* by the low word line, so that the charge of the floating node between the NMOS is kept.
+xlwpgp vdd wp1g vdd vdd sg13_lv_pmos w=12u l=0.13u ng=12
+xlwpgn wpgstack wp1g 0 0 sg13_lv_nmos w=14.4u l=0.13u ng=12
+xlwlna vdd 0 wpgstack 0 sg13_lv_nmos w=14.4u l=0.13u ng=12
 
 * word-line generator, sense enable loaded as by four sense amplifiers
 xgen aclk vdd 0 genwlen genwp1 sae done vdd vdd 0 wlgen

@@ -5,9 +5,9 @@
 .param tw=10n tr=60n
 .csparam tr={tr} late={tr+20n}
 
-* The operating point fails gmin stepping (wlgen with its phase chains), so go straight to source
-* stepping, and give up direct iteration early, which lets source stepping converge more often.
-.option gminsteps=100 itl1=30
+* KLU, because with the default solver the operating point fails gmin and source stepping in about
+* one mismatch sample in ten, and the fallback transient one loses the cell states.
+.option klu
 
 vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}

@@ -35,14 +35,14 @@ xq out qn vdd vdd vss inv
 
 .control
 save v(xdut.a) v(xdut.b) v(sdl)
-set range = 0.08
+set range = 0.064
 set lo = -$range
 set hi = $range
 
 * first trial at zero split also gives the common-mode level
 * Each trial is judged on the latch nodes, because near the offset the latch resolves too late
 * for out to follow within the trial and every such trial would read as a 0.
-tran 50p 4n
+tran 50p 3n
 let common = v(sdl)[0]
 set common = "$&common"
 let result = v(xdut.a)[length(v(xdut.a)) - 1] - v(xdut.b)[length(v(xdut.b)) - 1]
@@ -53,7 +53,7 @@ else
 end
 
 set step = 1
-while $step < 10
+while $step < 9
   let middle = ($lo + $hi) / 2
   set middle = "$&middle"
   let high = $common + $middle / 2
@@ -61,7 +61,7 @@ while $step < 10
   alter vdl dc = $&high
   alter vdlb dc = $&low
   destroy all
-  tran 50p 4n
+  tran 50p 3n
   let result = v(xdut.a)[length(v(xdut.a)) - 1] - v(xdut.b)[length(v(xdut.b)) - 1]
   if result > 0
     set hi = "$middle"

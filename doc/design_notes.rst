@@ -6,13 +6,15 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 Whole-macro transient stopped with a time step too small
 --------------------------------------------------------
 
-The first whole-macro runs at the default reltol stopped with "timestep too small" one or two
-nanoseconds after a clock edge, at different edges for different options. The nodes that moved in
-the last steps were the CS and WE latches of ctrl and the internal gate nodes of the kit's PSP
-devices. A shunt capacitance on every node made it fail earlier, a shunt conductance later. A
-tighter reltol (2e-4) ran through. The kit's MIM capacitor on VDDP (55 mohm in series) also
-stopped the run, and was replaced by an NMOS gate capacitor of the same value. The whole-macro
-decks set reltol=2e-4 and noopiter themselves.
+The first whole-macro runs stopped with "timestep too small" one to five nanoseconds after a clock
+edge, mostly in write cycles, and took 11 to 14 Newton iterations for each time point before they
+did. The node that ngspice names in the message is only the first PSP instance that asked for
+another iteration, so it said nothing. A shunt capacitance on every node made the run fail
+earlier, a shunt conductance later, and KLU failed at the same instant as the default solver. A
+reltol of 2e-4 still failed after six cycles. What cured it was a maximum step of 0.25 ns: the same
+deck then ran through at under four iterations a point. The kit's MIM capacitor on VDDP (55 mohm
+in series) was also replaced by an NMOS gate capacitor of the same value while this was being
+chased. The whole-macro decks now cap the step at 0.25 ns and use KLU.
 
 Operating point of the whole macro took minutes
 -----------------------------------------------
@@ -67,3 +69,37 @@ The bench placed its WP1 edges with rowdec delays measured on the slower edges o
 judged phases came out 13% short. Calibration writes from the bench sources now give rowdec's delay
 for the bench's own edges. A PWL source altered while a run is paused also lost its breakpoints,
 so edges are only altered between transients.
+
+Write of 1 did not finish within 0.6 T2
+---------------------------------------
+
+With four stages from the end of phase 1 to the end of phase 2, T2 was 0.89 to 1.16 ns, so a phase 2
+cut to 60% ended before a write of 1 had finished at tt, sf_cold and ss_cold. The chain now has
+eight stages (T2 of 2.2 to 2.85 ns), so 0.6 T2 is about twice the time a write of 1 takes.
+
+Output latch fired on both inputs at ff_hot
+-------------------------------------------
+
+Both sense-latch nodes fall together to 0.35 to 0.4 V before they part, which is below a plain
+NOR's threshold, so set and reset both fired at ff_hot and left a 1.2 mV systematic offset. Set
+now needs b low and a back high, and reset the mirror.
+
+Offset search biased at ss_cold
+-------------------------------
+
+Trials near the offset resolved too late for the output latch to follow, which biased the search
+by +7 mV at ss_cold. Each trial is now judged on the sign of the latch nodes.
+
+Offset search re-read the models on every trial
+-----------------------------------------------
+
+alterparam with reset re-read the kit models on every trial, at 0.23 s each. The search now uses
+alter on the DC sources, which keeps the mismatch and the circuit.
+
+Operating point of column_read lost the cell states
+---------------------------------------------------
+
+In about one mismatch sample in ten the operating point of column_read failed gmin and source
+stepping, and the fallback transient operating point dropped the cell states, which once showed as
+a false flip. KLU solved all 60 failing and passing cases, and the bench now checks the start state
+of every cell.

@@ -12,11 +12,11 @@ xleg bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl1
 + preb rselb wsel dl dlb vdd vddp vss colleg
 
 * write driver, three-state while wen is low
-* Its stacked pull-down is twice the write-mux NMOS, so the mux sets the write current.
+* The stacked 2.4 um pull-downs act as one of about 1.2 um, next to the 2 um write mux.
 xdb d db vddp vdd vss inv
 xwenb wen wenb vddp vdd vss inv
-xdrv db wen wenb dl vddp vdd vss tinv wn=1.2u wp=0.6u
-xdrvb d wen wenb dlb vddp vdd vss tinv wn=1.2u wp=0.6u
+xdrv db wen wenb dl vddp vdd vss tinv wn=2.4u wp=0.6u
+xdrvb d wen wenb dlb vddp vdd vss tinv wn=2.4u wp=0.6u
 
 xsa dl dlb preb sae wen iso out vdd vddp vss senseamp
 

@@ -19,7 +19,7 @@ xdis weakb mainb dis vdd vdd vss nor2
 xdn vddp dis vss vss sg13_lv_nmos w=1u l=0.13u
 
 * decoupling, 2.4 pF of NMOS gate in inversion, carries the first nanosecond of an access
-* A MOS capacitor is used because the kit's MIM model (55 mohm in series) stopped whole-macro
-* transients with a time step too small.
+* A whole-macro run with the kit's MIM capacitor here (55 mohm in series) stopped with a time step
+* too small where the same run with a plain capacitor did not, so the decap is a gate capacitor.
 xcd vss vddp vss vss sg13_lv_nmos w=50u l=4u ng=10
 .ends

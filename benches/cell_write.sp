@@ -1,6 +1,10 @@
 crossvt7 cell_write bench: selected row with phase 1 at 60% and 150% of T1, and T2 at 60%
 .include $ROOT/spice/bitcell7t.sp
 .include $ROOT/spice/gates.sp
+
+* The deck uses rowdec's predecode and rowdriver parts and never rowdec itself, so signoff would
+* not bring in its file. It is included here, so this bench keeps rowdec's schematic even if rowdec
+* is drawn.
 .include $ROOT/spice/rowdec.sp
 
 * One transient, paused twice. wlgen makes the first write, which gives T1 and T2. A calibration
@@ -97,11 +101,12 @@ xr8 ph2 pl0 wp1g 0 wl8 wlrb8 vdd vdd 0 rowdriver
 xr12 ph3 pl0 wp1g 0 wl12 wlrb12 vdd vdd 0 rowdriver
 
 * The other twelve rows only load wp1g, because their predecode lines and word lines stay put.
-* Their WLRB gates are merged into one finger each of the wp1g PMOS and NMOS and of the NMOS held off
-* by the low word line, so that the charge of the floating node between the NMOS is kept.
-xlwpgp vdd wp1g vdd vdd sg13_lv_pmos w=12u l=0.13u ng=12
-xlwpgn wpgstack wp1g 0 0 sg13_lv_nmos w=14.4u l=0.13u ng=12
-xlwlna vdd 0 wpgstack 0 sg13_lv_nmos w=14.4u l=0.13u ng=12
+* Their WLRB gates are merged into one wide device for each of the wp1g PMOS and NMOS and of the NMOS
+* that the low word line holds off, so that the charge of the node between the two NMOS is kept.
+* Merging with ng instead would drop about 15% of the gate capacitance in the kit's model.
+xlwpgp vdd wp1g vdd vdd sg13_lv_pmos w=12u l=0.13u
+xlwpgn wpgstack wp1g 0 0 sg13_lv_nmos w=14.4u l=0.13u
+xlwlna vdd 0 wpgstack 0 sg13_lv_nmos w=14.4u l=0.13u
 
 * word-line generator, sense enable loaded as by four sense amplifiers
 xgen aclk vdd 0 genwlen genwp1 sae done vdd vdd 0 wlgen

@@ -1,7 +1,9 @@
 * crossvt7 row decoder: word lines on VDDP, WLRB gates and clamps on VDD
 .include gates.sp
 
+* predecoders and the phase-1 enable, shared by all rows
 .subckt predecode a2 a3 a4 a5 wlen wp1 iso pl0 pl1 pl2 pl3 ph0 ph1 ph2 ph3 wp1g vdd vddp vss
+
 * address complements
 xi2 a2 a2b vddp vdd vss inv
 xi3 a3 a3b vddp vdd vss inv
@@ -41,11 +43,14 @@ xwpg wp1n wp1g vdd vdd vss inv wn=2u wp=4u
 xwwpg wp1g vss cparasitic c=4f
 .ends
 
-* One row: NOR2 word-line driver (16 cells with 1.4u of pass gate each, 6 fF of wire, the WLRB gate),
-* NAND2 WLRB gate (16 PMR gates of 0.45u) and the clamp. WLRB follows the row's own word line, so
-* phase 1 can never open before WL is up.
+* one row
 .subckt rowdriver ph pl wp1g iso wl wlrb vdd vddp vss
+
+* NOR2 word-line driver (16 cells with 1.4u of pass gate each, 6 fF of wire, the WLRB gate)
 xd ph pl wl vddp vdd vss nor2 wn=1.6u wp=6u
+
+* WLRB follows the row's own word line, so phase 1 can never open before WL is up
+* NAND2 WLRB gate (16 PMR gates of 0.45u)
 xg wl wp1g wlrb vdd vdd vss nand2 wn=1.2u wp=1u
 
 * word-line and WLRB wires, about 40 um across 16 columns
@@ -58,6 +63,7 @@ xc wl iso vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 .subckt rowdec a2 a3 a4 a5 wlen wp1 iso wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + wlrb0 wlrb1 wlrb2 wlrb3 wlrb4 wlrb5 wlrb6 wlrb7 wlrb8 wlrb9 wlrb10 wlrb11 wlrb12 wlrb13 wlrb14 wlrb15 vdd vddp vss
+
 xpre a2 a3 a4 a5 wlen wp1 iso pl0 pl1 pl2 pl3 ph0 ph1 ph2 ph3 wp1g vdd vddp vss predecode
 
 * rows

@@ -54,13 +54,12 @@ def build_schedule():
     cycles += [{"kind": "idle"}, {"kind": "idle"},
                {"kind": "idle", "iso": 1},
                {"kind": "idle", "switches_off": 1},
-               {"kind": "idle"}, {"kind": "idle"},
+               {"kind": "idle"},
                {"kind": "idle", "weak_on": 1},
                {"kind": "idle", "main_on": 1},
                {"kind": "idle", "iso": 0}]
-    for word in (word_x, word_y, word_x, word_y):
+    for word in (word_x, word_y):
         cycles.append({"kind": "read", "addr": word})
-    cycles.append({"kind": "idle"})
     return finish_schedule(cycles, preload, "macro")
 
 
@@ -75,7 +74,7 @@ def build_powerdown_schedule():
               {"kind": "write", "addr": word_w, "data": 0b1111},
               {"kind": "idle", "iso": 1},
               {"kind": "idle", "switches_off": 1}]
-    cycles += [{"kind": "dwell"} for _ in range(5)]
+    cycles += [{"kind": "dwell"} for _ in range(3)]
     cycles[-1]["release"] = 1
     cycles += [{"kind": "idle", "weak_on": 1},
                {"kind": "idle", "main_on": 1},
@@ -195,7 +194,7 @@ def deck(schedule):
              ".include $ROOT/spice/crossvt7.sp",
              ".include $ROOT/spice/gates.sp",
              "",
-             "* Steps are capped at 0.25 ns: with longer steps the kit's PSP devices took up to 14 Newton",
+             "* Steps are capped at 0.1 ns: with longer steps the kit's PSP devices took up to 14 Newton",
              "* iterations a point and stopped with a time step too small. Plain Newton never finds",
              "* this operating point, so it goes straight to gmin stepping.",
              ".option klu noopiter",
@@ -230,7 +229,7 @@ def deck(schedule):
     lines += ["", ".control",
               "set wr_singlescale",
               "set wr_vecnames",
-              f"tran 0.1n {stop:.0f}n 0 0.25n",
+              f"tran 0.1n {stop:.0f}n 0 0.1n",
               "rusage everything",
               f"wrdata {prefix}_wave.txt " + " ".join(saved),
               "let last = length(time) - 1"]

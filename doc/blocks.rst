@@ -67,3 +67,24 @@ Signals
 
 Bit b with column select s sits in column 4b + s; the row is A[5:2] and the select A[1:0]. A write
 of 0 drives BL low, a write of 1 drives BLB low, and the cell's Q node follows BL.
+
+Input timing
+------------
+
+Every input pin is sampled at the rising edge of CLK. CS and WE pass through latches that are
+transparent only while CLK is low, and these latches gate the access clock and the write clock of
+the data registers. A CS that rises while CLK is still high therefore waits for the next edge and
+never starts an access in the middle of a cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - hold of CS, WE, A and D after the rising edge of CLK
+     - 2 ns
+   * - setup of CS, WE, A and D to the rising edge of CLK
+     - not characterised yet
+
+The whole-macro benches change every input 2 ns after the rising edge, at the hold time, so every
+input is then stable for 48 ns before the next edge. The setup time has not been simulated.

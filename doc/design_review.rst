@@ -104,8 +104,8 @@ corners where it runs. A second reading of the plan added the cases C1 and C2.
      - high
      - CS could only act by gating the access clock, and a plain CLK and CS gate starts an access
        mid-cycle when CS rises while CLK is high. CS and WE pass through latches that are transparent
-       only while CLK is low before they gate the clocks. Inputs have a setup time of 5 ns and a hold
-       time of 2 ns, and the whole-macro benches change every input 2 ns after the rising edge.
+       only while CLK is low before they gate the clocks. The hold time is 2 ns, and the whole-macro
+       benches change every input 2 ns after the rising edge.
      - macro: word-line pulses per cycle and end compare with inputs changing at the hold time
      - STATUS_C1
    * - C2

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.waves import WaveError, crossings, load_wrdata, value_at
+from measure.waves import WaveError, crossings, load_wrdata, read_values, value_at
 
 CELLS = 16
 SELECTS = 4
@@ -34,19 +34,7 @@ PHASE_FLOOR = 30e-12
 
 
 def read_timing(path):
-    values = {}
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise WaveError(f"{path}: {error}") from error
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        name, _, number = line.partition("=")
-        try:
-            values[name.strip()] = float(number)
-        except ValueError as error:
-            raise WaveError(f"{path}: unreadable line {line!r}") from error
+    values = read_values(path)
     for name in ("t1", "t2", "slot", "first", "window"):
         if name not in values or not np.isfinite(values[name]) or values[name] <= 0:
             raise WaveError(f"{path}: no positive {name}")

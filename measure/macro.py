@@ -10,29 +10,21 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.waves import WaveError, crossings, integrate, load_wrdata, value_at
+from measure.waves import WaveError, crossings, integrate, load_wrdata, read_values, value_at
 
 ROWS = 16
 BITS = 4
-CELL_LINE = re.compile(r"^\s*v\(([^)]+)\)\[[^\]]*\]\s*=\s*(\S+)\s*$")
+CELL_NAME = re.compile(r"^v\(([^)]+)\)\[[^\]]*\]$")
 
 
 def load_cells(path):
+    """Final cell voltages printed as v(NODE)[last] = VALUE, by node."""
     values = {}
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise WaveError(f"{path}: {error}") from error
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        match = CELL_LINE.match(line)
+    for name, value in read_values(path).items():
+        match = CELL_NAME.match(name)
         if not match:
-            raise WaveError(f"{path}: unreadable line {line!r}")
-        try:
-            values[match.group(1).lower()] = float(match.group(2))
-        except ValueError as error:
-            raise WaveError(f"{path}: {error}") from error
+            raise WaveError(f"{path}: unreadable name {name!r}")
+        values[match.group(1).lower()] = value
     return values
 
 

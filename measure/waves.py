@@ -1,4 +1,6 @@
 """Reading ngspice wrdata files and finding threshold crossings."""
+from pathlib import Path
+
 import numpy as np
 
 
@@ -24,6 +26,26 @@ def load_wrdata(path):
     if np.any(np.diff(time) < 0):
         raise WaveError(f"{path}: time runs backwards")
     return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def read_values(path):
+    """The "name = number" lines of a file, by name; any other non-empty line fails."""
+    values = {}
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise WaveError(f"{path}: {error}") from error
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        name, equals, number = line.partition("=")
+        try:
+            if not equals or not name.strip():
+                raise ValueError("no name = number")
+            values[name.strip()] = float(number)
+        except ValueError as error:
+            raise WaveError(f"{path}: unreadable line {line!r}") from error
+    return values
 
 
 def crossings(time, values, level):

@@ -186,6 +186,22 @@ TITLES = {"macro": "crossvt7 macro bench: diagonal pattern, inverse, power-down 
           "powerdown": "crossvt7 power-down bench: entry, collapse, dwell with inputs high, wake"}
 
 
+MARK_SPACING = 0.5e-9
+MARK_WINDOWS = ((-0.5e-9, PERIOD / 2 + 6e-9),)
+
+
+def step_marks(schedule):
+    """PWL points of the step-mark source: a corner every 0.5 ns in each window after an edge."""
+    points = []
+    for cycle in schedule["cycles"]:
+        for start, stop in MARK_WINDOWS:
+            count = int(round((stop - start) / MARK_SPACING))
+            for index in range(count + 1):
+                when = cycle["edge"] + start + index * MARK_SPACING
+                points.append(f"{when * 1e9:.3f}n {index % 2}m")
+    return " ".join(points)
+
+
 def deck(schedule):
     prefix = schedule["prefix"]
     cells = [(word, bit) for word in range(64) for bit in range(4)]
@@ -194,9 +210,7 @@ def deck(schedule):
              ".include $ROOT/spice/crossvt7.sp",
              ".include $ROOT/spice/gates.sp",
              "",
-             "* Steps are capped at 0.1 ns: with longer steps the kit's PSP devices took up to 14 Newton",
-             "* iterations a point and stopped with a time step too small. Plain Newton never finds",
-             "* this operating point, so it goes straight to gmin stepping.",
+             "* Plain Newton never finds this operating point, so it goes straight to gmin stepping.",
              ".option klu noopiter",
              "",
              "vvdd vdd 0 {vdd}",
@@ -207,6 +221,14 @@ def deck(schedule):
              "* pins through a source impedance with real edges"]
     for pin in stimulus(schedule):
         lines.append(pin.card())
+    lines += ["", "* step marks",
+              "* With long steps across the switching after a clock edge the kit's PSP devices took up",
+              "* to 14 Newton iterations a point and stopped with a time step too small. This source",
+              "* drives nothing but its resistor. Its corners every 0.5 ns from each rising edge to 6 ns",
+              "* after the falling one keep the steps short while the periphery switches, at the slowest",
+              "* corner too, and leave the idle rest of the cycle to the normal step control."]
+    lines.append(Pin.wrap(f"vmarks marks 0 pwl({step_marks(schedule)})"))
+    lines.append("rmarks marks 0 1meg")
     lines += ["", "* Q loads: a register input and its wire"]
     for bit in range(4):
         lines.append(f"xqload{bit} q{bit} qload{bit} vdd vdd 0 inv")
@@ -229,7 +251,7 @@ def deck(schedule):
     lines += ["", ".control",
               "set wr_singlescale",
               "set wr_vecnames",
-              f"tran 0.1n {stop:.0f}n 0 0.1n",
+              f"tran 0.1n {stop:.0f}n 0 2n",
               "rusage everything",
               f"wrdata {prefix}_wave.txt " + " ".join(saved),
               "let last = length(time) - 1"]

@@ -11,10 +11,15 @@ edge, mostly in write cycles, and took 11 to 14 Newton iterations for each time 
 did. The node that ngspice names in the message is only the first PSP instance that asked for
 another iteration, so it said nothing. A shunt capacitance on every node made the run fail
 earlier, a shunt conductance later, and KLU failed at the same instant as the default solver. A
-reltol of 2e-4 still failed after six cycles. What cured it was a maximum step of 0.25 ns: the same
-deck then ran through at under four iterations a point. The kit's MIM capacitor on VDDP (55 mohm
-in series) was also replaced by an NMOS gate capacitor of the same value while this was being
-chased. The whole-macro decks now cap the step at 0.25 ns and use KLU.
+reltol of 2e-4 still failed after ten cycles. A maximum step of 0.25 ns failed after three to 62
+cycles. A maximum step of 0.1 ns, or a reltol of 1e-4, ran through 20 cycles at under three
+iterations a point, but a whole macro run then took about an hour, because the idle part of every
+cycle was stepped at 0.1 ns as well. The whole-macro decks now keep the normal step control and add
+a source that drives nothing but its resistor, with a PWL corner every 0.5 ns from each rising
+clock edge to 6 ns after the falling one, which keeps the steps short while the periphery
+switches. Windows of 12.5 ns after the rising edge and 5.5 ns after the falling one were not
+enough: at ss_cold and at 0.7 V the runs stopped 14 to 18 ns after a rising edge, in a write. The kit's MIM capacitor on VDDP (55 mohm in series) was also replaced by an
+NMOS gate capacitor of the same value while this was being chased.
 
 Operating point of the whole macro took minutes
 -----------------------------------------------

@@ -15,6 +15,7 @@ SEQUENCER_DELAY = 1e-9
 EDGE = 0.3e-9
 PIN_RESISTANCE = 100
 STROBE = 25e-9
+TAIL = 2e-9          # the run ends a little after the last cycle, so its whole period is measured
 ROWS = 16
 
 
@@ -97,7 +98,7 @@ def finish_schedule(cycles, preload, prefix):
     return {"prefix": prefix, "period": PERIOD, "strobe": STROBE, "cycles": cycles,
             "preload": [preload[word] for word in range(64)],
             "final": [memory[word] for word in range(64)],
-            "stop": FIRST_EDGE + len(cycles) * PERIOD,
+            "stop": FIRST_EDGE + len(cycles) * PERIOD + TAIL,
             "cells": [cell_path(w, b) for w in range(64) for b in range(4)]}
 
 

@@ -36,6 +36,11 @@ stay on VDD and keep the data.
 
 ## Results
 
+Every figure below comes from the schematic (transistor level with estimated wire loads, no
+extracted layout yet) and from one whole run of `make test` on a clean clone, RUN_NAME. The table
+lists the specification's rows, met or not. `signoff/pending` holds every row that is not met and
+every part that is not built yet.
+
 RESULTS_TABLE
 
 ## Using it

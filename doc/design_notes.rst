@@ -108,3 +108,12 @@ In about one mismatch sample in ten the operating point of column_read failed gm
 stepping, and the fallback transient operating point dropped the cell states, which once showed as
 a false flip. KLU solved all 60 failing and passing cases, and the bench now checks the start state
 of every cell.
+
+First read after the write pass failed at sf_cold
+-------------------------------------------------
+
+In the macro run at sf_cold the first read after the sixteen diagonal writes (word 0, data 1010)
+returned 1 on bits 0 and 2, 10.3 ns after the edge. The cells held the right data at the end, and
+every later read, of the same word too, was right. The last write to those two bits had driven
+DLB low, which points at the data-line or sense-latch state left by a long run of writes. The
+cause has not been found yet, and the row stays pending.

@@ -21,46 +21,46 @@ corners where it runs. A second reading of the plan added the cases C1 and C2.
        granted hides failures. Verdicts are taken after WL falls, T1 and T2 are measured in the run,
        and the write is also run with T2 cut to 60%.
      - cell_write: write_fails, write_fails_short_t2 (rows write_margin, write_t2_short)
-     - STATUS_R1
+     - Met: write_fails and write_fails_short_t2 are 0 at all five corners (nominal) and in every tt sample run so far
    * - R2
      - high
      - A read right after a write of 0 found DL still low. The sense amplifier precharges and
        equalizes DL and DLB on PREB.
      - column_read after a write of opposite data (split_mv); macro errors
-     - STATUS_R2
+     - Met: column_read reads right after a write of 0 at all five corners (30 samples each); one first read after the write pass failed in the macro at sf_cold (pending)
    * - R3
      - medium
      - With the isolation open in a write, Q followed the data lines. The isolation is open only in
        a read until SAE, and the output latch takes data only while SAE is high.
      - macro: Q checked through every write and deselected cycle (errors)
-     - STATUS_R3
+     - Met: no Q change outside a read in the macro at five corners
    * - R4
      - medium
      - A short phase 1 also flips half-selected cells, because their bitlines have not sagged when
        WLRB rises. Half-selected cells are counted at 60% and 150% of T1, and read disturb is counted.
      - cell_write: halfselect_flips, halfselect_flips_short; column_read: disturb_flips
-     - STATUS_R4
+     - Met: halfselect_flips, halfselect_flips_short and disturb_flips are 0 in every run so far
    * - R5
      - medium
      - An access clock set by CLK and cleared by done fires again while CLK is still high. The
        access flop has D tied high, is clocked by the gated CLK and is reset by done or ISO, and the
        reset clears its master as well.
      - macro: word-line pulses counted per cycle (errors)
-     - STATUS_R5
+     - Met: exactly one word-line pulse in every access cycle and none in deselected cycles, macro at five corners
    * - R6
      - high
      - ISO rising at entry edge 1 cut the last write short. ISO rises at edge 2 and the switches open
        at edge 3, and ISO resets ctrl, wlgen and the sense latch with precharge held on. Every whole-macro
        bench starts with one cycle of ISO high.
      - powerdown: write at entry edge 1, end compare (errors); macro start in ISO
-     - STATUS_R6
+     - Met: the write at entry edge 1 is retained and read back in powerdown at five corners
    * - R7
      - high
      - Figures taken from Q were blind where Q did not move. Every read is strobed 25 ns after its
        edge and before the next, reads toggle every bit, words are preloaded with the complement of
        their first write, ISO resets the output latch, and the first read after wake returns 1111.
      - macro errors and access_ns; powerdown wake_ns
-     - STATUS_R7
+     - Met at tt, ss_cold, ff_hot and fs_hot; at sf_cold one read returned wrong data and was caught (pending)
    * - R8
      - high
      - The power-down itself was never simulated, and pins held high could back-power VDDP. The
@@ -68,38 +68,38 @@ corners where it runs. A second reading of the plan added the cases C1 and C2.
        powerdown bench runs entry, collapse, a dwell with every input high and CLK running, and wake
        in one transient.
      - powerdown: pd_current_ua, errors, wl_peak_mv (row wl_peak)
-     - STATUS_R8
+     - Met: pd_current_ua at most 0.48 uA (ff_hot), powerdown errors 0 and wl_peak_mv at most 12.2 mV at five corners
    * - R9
      - medium
      - The wake budget was miscounted. The wake takes three cycles, release is the fall of pd_req
        1 ns after an edge, and wake_ns runs to the first read of a user that registers ready.
      - powerdown: wake_ns; the sequencer in d_cosim once it exists
-     - STATUS_R9
+     - Met: wake_ns 251.6 to 260.6 ns at five corners; the sequencer is not built yet
    * - R10
      - medium
      - cell_write counts could pass on a stale measure or a flat margin. T1 and T2 crossings are
        mandatory, phase 1 is set through WP1 with T2 unchanged, and verdicts and margins come from
        the signed Q - Qb at fixed instants.
      - cell_write margins printed beside each count; planted circuit fault on the write path
-     - STATUS_R10
+     - Partly: crossings mandatory, phases set through WP1 and signed margins printed; the planted write-path fault is not written yet (pending)
    * - R11
      - high
      - CI time could not close. The CPU table of the architecture bounds every run, cell_write has
        real cells only in the selected row, and faults run on short benches.
      - doc/cpu.rst, measured from the logs
-     - STATUS_R11
+     - Open: CI is about three times over the CPU table (doc/cpu.rst)
    * - R12
      - high
      - Read energy under-budgeted the control. Flops are minimal custom ones, data flops are clocked
        only by writes, and the phase chains are gated off in a read.
      - macro: read_energy_fj (row read_energy)
-     - STATUS_R12
+     - Open: 682 fJ at tt against 400 fJ (pending), because the bitlines swing fully
    * - R13
      - medium
      - The split budget contradicted the energy and SAE budgets. The SAE delay is set from
        column_read at the slow corners and the word line is ended directly by SAE.
      - column_read: split_mv (goal split_over_offset); macro read_energy_fj
-     - STATUS_R13
+     - Partly: WL ends on SAE, split_over_offset about 33 at the worst corner; read energy is over (pending)
    * - C1
      - high
      - CS could only act by gating the access clock, and a plain CLK and CS gate starts an access
@@ -107,11 +107,11 @@ corners where it runs. A second reading of the plan added the cases C1 and C2.
        only while CLK is low before they gate the clocks. The hold time is 2 ns, and the whole-macro
        benches change every input 2 ns after the rising edge.
      - macro: word-line pulses per cycle and end compare with inputs changing at the hold time
-     - STATUS_C1
+     - Already handled by the first cut: a scratch ctrl run at tt with CS rising 2 ns after an edge started no access until the next edge, and the macro changes every input at the hold time
    * - C2
      - high
      - A pd_req of one cycle completes the whole entry, and a user that registers ready then reads
        415 ns after the release. The sequencer must cancel the entry when pd_req is low at entry
        edge 1 (ISO stays low, the switches stay on, ready rises again).
      - sequencer_bench with a one-cycle pd_req, once the sequencer exists
-     - STATUS_C2
+     - Not built yet: the rule is in the pending list under sequencer

@@ -51,7 +51,7 @@ every part that is not built yet.
 | bitline_split (column_read.split_mv, least of 30) | budget 90 mV | 263.6 mV | sf_cold | met (stretch) |
 | sense_offset_sigma (sense_offset.offset_mv, 50 samples) | budget 15 mV | 7.99 mV | ff_hot (7.36 to 7.99) | met (stretch) |
 | split_over_offset (goal) | at least 6 | about 33 | worst split over worst sigma | met |
-| write_margin, half_select (cell_write, 200 samples) | 0 | 0 in 200 samples at tt and 127 at ss_cold | tt, ss_cold | met where run |
+| write_margin, half_select (cell_write, 200 samples) | 0 | 0 in 200 samples at tt, ss_cold and ff_hot, and in the first 100 at sf_cold | four corners | met where run |
 | read_energy (macro.read_energy_fj) | at most 400 fJ | 681.5 fJ | tt | not met (pending) |
 | powerdown_current (powerdown.pd_current_ua) | at most 2 uA | 0.48 uA | ff_hot | met |
 | powerdown_retention (powerdown.errors) | 0 | 0 | five corners | met |
@@ -63,15 +63,15 @@ Rows of the design review, held in the project's configuration:
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| write_t2_short (cell_write.write_fails_short_t2) | 0 | 0 in 200 samples at tt and 127 at ss_cold | met where run |
+| write_t2_short (cell_write.write_fails_short_t2) | 0 | 0 in 200 samples at tt, ss_cold and ff_hot, and in 100 at sf_cold | met where run |
 | halfselect_short (cell_write.halfselect_flips_short) | 0 | 0 in the same samples | met where run |
 | read_disturb (column_read.disturb_flips) | 0 | 0 in 30 samples at five corners | met |
 | wl_peak (powerdown.wl_peak_mv) | at most 50 mV | 12.2 mV (sf_cold) | met |
 | data_line_split (column_read.dl_split_mv), stretch | budget 90 mV | 83.3 mV (ss_cold) | printed only |
 | dl_split_over_offset (goal) | at least 6 | about 10.4 | met |
 
-The cell_write rows at ff_hot, sf_cold and fs_hot were not reached in that run. Without mismatch
-they give 0 at every corner (the bench's design runs).
+The last 100 cell_write samples at sf_cold and those at fs_hot were not reached in that run.
+Without mismatch they give 0 at every corner (the bench's design runs).
 
 ## Using it
 

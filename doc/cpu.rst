@@ -8,9 +8,10 @@ elapsed time" that ngspice printed in the run logs of one ``make test`` on a cle
 earlier commit with the same circuits and benches (the runs of the five corners, side by side with the other benches and with
 three more whole-macro runs on the 8 cores), so they include the slowdown of a loaded machine.
 That run was stopped before its 0.7 V whole-macro run and the last cell_write samples, to stay
-within the session, so no wall time of a whole CI run has been measured yet. The cell_write, column_read and
-sense_offset figures come from ``signoff sim`` runs at tt made while the blocks were designed, on
-the same loaded machine.
+within the session, so no wall time of a whole CI run has been measured yet. The cell_write figures are the
+"Total elapsed time" of ``signoff sim`` runs at tt, ss_cold and in five tt samples made while the
+bench was designed, and the column_read and sense_offset figures are ``time ngspice`` on the decks
+of such runs (tt and ss_cold), all on the same loaded machine.
 
 .. list-table::
    :header-rows: 1

@@ -113,7 +113,32 @@ First read after the write pass failed at sf_cold
 -------------------------------------------------
 
 In the macro run at sf_cold the first read after the sixteen diagonal writes (word 0, data 1010)
-returned 1 on bits 0 and 2, 10.3 ns after the edge. The cells held the right data at the end, and
-every later read, of the same word too, was right. The last write to those two bits had driven
-DLB low, which points at the data-line or sense-latch state left by a long run of writes. The
-cause has not been found yet, and the row stays pending.
+returned 1 on bits 0 and 2, 10.3 ns after the edge, while the cells held the right data. A short
+run at sf_cold with the sense nodes saved (writes to words 0, 48 and 63, a deselect and reads of
+words 0 and 63) showed the cause: when the row address changes, the high predecode NAND2 (0.6 um,
+loaded by four row drivers) took about 3 ns to fall, so the word line rose 0.5 to 1 ns after wlen,
+while the replica word line, two small inverters after wlen, had already started the replica
+bitline. SAE rose as the word line reached VDD, with a data-line split of about 50 mV and still
+growing, so reads after an address change were decided on a split of tens of millivolts; in the
+whole run it was the first read after the writes that went wrong. The high predecode NAND2 is now 2.4 um (and its address drivers wider), so it has
+settled before wlen rises, and the replica word line is a copy of the low-predecode NAND2 and the
+row driver with the loads of a real predecode line and word line. In the same short run the word
+line and the replica word line now rise together and SAE comes 1.3 ns later with a data-line split
+of about 190 mV (sf_cold), and column_read's nominal data-line split at sf_cold went from 130 to
+198 mV.
+
+Whole-macro run at ss_cold stops again after the sense-timing fix
+-----------------------------------------------------------------
+
+With the new replica word line and high predecode, the whole-macro runs at tt, ff_hot, sf_cold,
+fs_hot and tt at 0.7 V ran through, but the ss_cold run stopped at 187.7 ns, in the fourth cycle (a
+write), 2.7 ns after the falling clock edge, with ngspice's "timestep too small". Nothing in the
+circuit is out of the ordinary there: the access flop and the data registers' masters switch as the
+clock falls, and the supply current is about 20 uA and falling. The last accepted point was
+followed by Newton failures at every step down to the minimum, so it is not a step that is too long.
+Internal nodes of stacked gates that are off on both sides sit up to 0.23 V above VDDP and 0.17 V
+below ground, kicked there by their gates, which points at such nodes, whose only conduction is
+junction leakage and which cold makes nearly floating. Tried in scratch runs of the same deck at
+ss_cold: itl4=40, gmin=1e-11 and the default solver in place of KLU all stopped at the same
+instant; rshunt=1e12 (1 pS on every node, a few nA in all) ran past it and stopped at 1.61 us, in
+a read. The cause is not removed yet, and the row stays pending with this reason.

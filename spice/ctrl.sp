@@ -53,8 +53,9 @@ xfd3 d3n wck wckb d3r vddp vdd vss dff
 * register outputs, true levels
 xoa2 a2r ar2 vddp vdd vss inv
 xoa3 a3r ar3 vddp vdd vss inv
-xoa4 a4r ar4 vddp vdd vss inv
-xoa5 a5r ar5 vddp vdd vss inv
+* A4 and A5 feed rowdec's inverter and two high-predecode NAND2 each (about 11 um of gate)
+xoa4 a4r ar4 vddp vdd vss inv wn=0.6u wp=1.2u
+xoa5 a5r ar5 vddp vdd vss inv wn=0.6u wp=1.2u
 xod0 d0r dr0 vddp vdd vss inv
 xod1 d1r dr1 vddp vdd vss inv
 xod2 d2r dr2 vddp vdd vss inv

@@ -7,8 +7,9 @@
 * address complements
 xi2 a2 a2b vddp vdd vss inv
 xi3 a3 a3b vddp vdd vss inv
-xi4 a4 a4b vddp vdd vss inv
-xi5 a5 a5b vddp vdd vss inv
+* A4 and A5 and their complements each drive two high-predecode NAND2 of 2.4u + 2.4u
+xi4 a4 a4b vddp vdd vss inv wn=0.6u wp=1.2u
+xi5 a5 a5b vddp vdd vss inv wn=0.6u wp=1.2u
 
 * low predecode: the address pair is decoded first so that wlen meets a two-high stack
 xql0 a3 a2 ql0 vddp vdd vss nor2
@@ -21,10 +22,13 @@ xpl2 wlen ql2 pl2 vddp vdd vss nand2 wn=2.4u wp=4u
 xpl3 wlen ql3 pl3 vddp vdd vss nand2 wn=2.4u wp=4u
 
 * high predecode, active low, settled before wlen
-xph0 a5b a4b ph0 vddp vdd vss nand2 wn=0.6u wp=0.6u
-xph1 a5b a4 ph1 vddp vdd vss nand2 wn=0.6u wp=0.6u
-xph2 a5 a4b ph2 vddp vdd vss nand2 wn=0.6u wp=0.6u
-xph3 a5 a4 ph3 vddp vdd vss nand2 wn=0.6u wp=0.6u
+* Each line carries the NOR2 gates of four row drivers (4 x 7.6 um) and 4 fF of wire. The 2.4u stack
+* falls at about a fanout of six; with 0.6u it took 3 ns at sf_cold and the word line rose after
+* the replica had fired sae.
+xph0 a5b a4b ph0 vddp vdd vss nand2 wn=2.4u wp=2.4u
+xph1 a5b a4 ph1 vddp vdd vss nand2 wn=2.4u wp=2.4u
+xph2 a5 a4b ph2 vddp vdd vss nand2 wn=2.4u wp=2.4u
+xph3 a5 a4 ph3 vddp vdd vss nand2 wn=2.4u wp=2.4u
 
 * predecode lines run the height of the array
 xwpl0 pl0 vss cparasitic c=4f

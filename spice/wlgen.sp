@@ -1,10 +1,10 @@
 * crossvt7 word-line generator: replica-timed wlen, wp1, sae and done
 .include gates.sp
-.subckt wlgen aclk wr iso wlen wp1 sae done vdd vddp vss k=2 wpg=0.6u wpd=0.9u
+.subckt wlgen aclk wr iso wlen wp1 sae done vdd vddp vss k=2 wpg=0.6u wpd=0.9u wpgl=0.8u
 
 * Replica column. k replica cells discharge the replica bitline at k times the read current of one
 * cell, through a pass gate and pull-down sized as PGR and PDR of bitcell7t (the weaker read side),
-* so wpg and wpd change with the cell.
+* so wpg and wpd change with the cell; wpgl is PGL, for the replica word line's load.
 * The on cells are merged into one pass gate and one pull-down, and the off cells into one pass gate,
 * with the bitline junctions given as 16 separate drains so that the load equals a real bitline.
 xrpg rbl rwl rn vss sg13_lv_nmos w={k*wpg} l=0.13u
@@ -31,9 +31,23 @@ xwlenb wlx saen aclk wlenb vddp vdd vss nand3 wn=2u wp=3u
 xwlen wlenb wlen vddp vdd vss inv wn=5u wp=5u
 xwwlen wlen vss cparasitic c=4f
 
-* replica word line, two stages after wlen as the real one
-xrwlb wlen rwlb vddp vdd vss inv wn=0.3u wp=0.6u
-xrwl rwlb rwl vddp vdd vss inv wn=0.3u wp=0.6u
+* Replica word line: a copy of rowdec's low-predecode NAND2 and row driver with the loads of a real
+* predecode line and word line, so that the replica bitline starts when a real word line rises.
+* Two small inverters from wlen fired sae 0.5 ns before the word line was up at sf_cold.
+xrpl wlen vddp rpl vddp vdd vss nand2 wn=2.4u wp=4u
+* the NOR2 gates of the three other row drivers on a predecode line, and its wire
+xrpln vss rpl vss vss sg13_lv_nmos w=4.8u l=0.13u
+xrplp vddp rpl vddp vdd sg13_lv_pmos w=18u l=0.13u
+xrplw rpl vss cparasitic c=4f
+* row driver as in rowdec, its high predecode input selected (low)
+xrwd vss rpl rwl vddp vdd vss nor2 wn=1.6u wp=6u
+* The other pass gates of 16 cells (PGL and PGR), source and drain high like a precharged
+* bitline, the WLRB NAND2 input, the word-line wire and the clamp.
+xrwlg vddp rwl vddp vss sg13_lv_nmos w={16*(wpgl+wpg)-k*wpg} l=0.13u
+xrwln vss rwl vss vss sg13_lv_nmos w=1.2u l=0.13u
+xrwlp vdd rwl vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrwlw rwl vss cparasitic c=6f
+xrcl rwl iso vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * trip and sense enable; sae drives four sense-amplifier tails and 30 um of wire
 xtrip rbl trip vddp vdd vss inv wn=0.3u wp=1.2u

@@ -27,13 +27,13 @@ corners where it runs. A second reading of the plan added the cases C1 and C2.
      - A read right after a write of 0 found DL still low. The sense amplifier precharges and
        equalizes DL and DLB on PREB.
      - column_read after a write of opposite data (split_mv); macro errors
-     - Met: column_read reads right after a write of 0 at all five corners (30 samples each); one first read after the write pass failed in the macro at sf_cold (pending)
+     - Met: column_read reads right after a write of 0 at all five corners (30 samples each), and the macro reads right after writes at tt, ff_hot, sf_cold and fs_hot; the ss_cold macro run stops early (pending)
    * - R3
      - medium
      - With the isolation open in a write, Q followed the data lines. The isolation is open only in
        a read until SAE, and the output latch takes data only while SAE is high.
      - macro: Q checked through every write and deselected cycle (errors)
-     - Met: no Q change outside a read in the macro at five corners
+     - Met: no Q change outside a read in the macro at tt, ff_hot, sf_cold, fs_hot and 0.7 V; the ss_cold run stops early (pending)
    * - R4
      - medium
      - A short phase 1 also flips half-selected cells, because their bitlines have not sagged when
@@ -46,7 +46,7 @@ corners where it runs. A second reading of the plan added the cases C1 and C2.
        access flop has D tied high, is clocked by the gated CLK and is reset by done or ISO, and the
        reset clears its master as well.
      - macro: word-line pulses counted per cycle (errors)
-     - Met: exactly one word-line pulse in every access cycle and none in deselected cycles, macro at five corners
+     - Met: exactly one word-line pulse in every access cycle and none in deselected cycles, macro at tt, ff_hot, sf_cold, fs_hot and 0.7 V; the ss_cold run stops early (pending)
    * - R6
      - high
      - ISO rising at entry edge 1 cut the last write short. ISO rises at edge 2 and the switches open
@@ -60,7 +60,7 @@ corners where it runs. A second reading of the plan added the cases C1 and C2.
        edge and before the next, reads toggle every bit, words are preloaded with the complement of
        their first write, ISO resets the output latch, and the first read after wake returns 1111.
      - macro errors and access_ns; powerdown wake_ns
-     - Met at tt, ss_cold, ff_hot and fs_hot; at sf_cold one read returned wrong data and was caught (pending)
+     - Met at tt, ff_hot, sf_cold, fs_hot and 0.7 V. These checks caught a wrong first read after the write pass at sf_cold, whose cause (SAE before the word line was up after an address change) is fixed; the ss_cold run stops early (pending)
    * - R8
      - high
      - The power-down itself was never simulated, and pins held high could back-power VDDP. The
@@ -93,13 +93,13 @@ corners where it runs. A second reading of the plan added the cases C1 and C2.
      - Read energy under-budgeted the control. Flops are minimal custom ones, data flops are clocked
        only by writes, and the phase chains are gated off in a read.
      - macro: read_energy_fj (row read_energy)
-     - Open: 682 fJ at tt against 400 fJ (pending), because the bitlines swing fully
+     - Open: 763 fJ at tt against 400 fJ (pending), because the bitlines swing nearly fully before SAE
    * - R13
      - medium
      - The split budget contradicted the energy and SAE budgets. The SAE delay is set from
        column_read at the slow corners and the word line is ended directly by SAE.
      - column_read: split_mv (goal split_over_offset); macro read_energy_fj
-     - Partly: WL ends on SAE, split_over_offset about 33 at the worst corner; read energy is over (pending)
+     - Partly: WL ends on SAE, and the replica word line now copies the row driver and its load so that SAE follows the real word line; read energy is over (pending)
    * - C1
      - high
      - CS could only act by gating the access clock, and a plain CLK and CS gate starts an access

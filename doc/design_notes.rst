@@ -142,3 +142,15 @@ junction leakage and which cold makes nearly floating. Tried in scratch runs of 
 ss_cold: itl4=40, gmin=1e-11 and the default solver in place of KLU all stopped at the same
 instant; rshunt=1e12 (1 pS on every node, a few nA in all) ran past it and stopped at 1.61 us, in
 a read. The cause is not removed yet, and the row stays pending with this reason.
+
+cell_write stops in one sf_cold sample, and a short phase 2 fails in three
+--------------------------------------------------------------------------
+
+In the clean-clone ``.ci/run`` of commit 37efe46, cell_write sample 147 at sf_cold stopped with
+"timestep too small" at 74.2 ns, 0.4 ns after the word line rose in the third judged write, and
+gave no figure. The bench stopped the same way in sample 103 at sf_cold before the replica word
+line changed. In the same run a write of 1 with phase 2 cut to 60% failed in ss_cold samples 29 (3
+cells) and 181 and in sf_cold sample 181, where the measured T2 was 1.37 to 1.68 ns instead of
+about 3 ns. Neither cause has been found in this session; both rows stay pending. The next steps
+are to find what shortens T2 in those samples (the phase-2 chain or the word-line fall) and to
+run sample 147 alone with the step history printed.

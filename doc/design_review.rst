@@ -21,7 +21,7 @@ corners where it runs. A second reading of the plan added the cases C1 and C2.
        granted hides failures. Verdicts are taken after WL falls, T1 and T2 are measured in the run,
        and the write is also run with T2 cut to 60%.
      - cell_write: write_fails, write_fails_short_t2 (rows write_margin, write_t2_short)
-     - Met: write_fails and write_fails_short_t2 are 0 at all five corners (nominal) and in every tt sample run so far
+     - Open: write_fails is 0 in 999 of 1,000 runs (sf_cold sample 147 stops early); write_fails_short_t2 is 1 to 3 in three samples at ss_cold and sf_cold (pending)
    * - R2
      - high
      - A read right after a write of 0 found DL still low. The sense amplifier precharges and
@@ -39,7 +39,7 @@ corners where it runs. A second reading of the plan added the cases C1 and C2.
      - A short phase 1 also flips half-selected cells, because their bitlines have not sagged when
        WLRB rises. Half-selected cells are counted at 60% and 150% of T1, and read disturb is counted.
      - cell_write: halfselect_flips, halfselect_flips_short; column_read: disturb_flips
-     - Met: halfselect_flips, halfselect_flips_short and disturb_flips are 0 in every run so far
+     - Met where run: halfselect_flips and halfselect_flips_short are 0 in 999 of 1,000 runs (sf_cold sample 147 stops early, pending) and disturb_flips is 0 in all 150
    * - R5
      - medium
      - An access clock set by CLK and cleared by done fires again while CLK is still high. The

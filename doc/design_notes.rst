@@ -116,7 +116,7 @@ In the macro run at sf_cold the first read after the sixteen diagonal writes (wo
 returned 1 on bits 0 and 2, 10.3 ns after the edge, while the cells held the right data. A short
 run at sf_cold with the sense nodes saved (writes to words 0, 48 and 63, a deselect and reads of
 words 0 and 63) showed the cause: when the row address changes, the high predecode NAND2 (0.6 um,
-loaded by four row drivers) took about 3 ns to fall, so the word line rose 0.5 to 1 ns after wlen,
+loaded by four row drivers) took about 3 ns to fall, so the word line crossed half VDD about 1.3 ns after wlen,
 while the replica word line, two small inverters after wlen, had already started the replica
 bitline. SAE rose as the word line reached VDD, with a data-line split of about 50 mV and still
 growing, so reads after an address change were decided on a split of tens of millivolts; in the

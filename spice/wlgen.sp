@@ -33,7 +33,8 @@ xwwlen wlen vss cparasitic c=4f
 
 * Replica word line: a copy of rowdec's low-predecode NAND2 and row driver with the loads of a real
 * predecode line and word line, so that the replica bitline starts when a real word line rises.
-* Two small inverters from wlen fired sae 0.5 ns before the word line was up at sf_cold.
+* Two small inverters from wlen fired sae as the word line reached VDD at sf_cold, with about
+* 50 mV of data-line split.
 xrpl wlen vddp rpl vddp vdd vss nand2 wn=2.4u wp=4u
 * the NOR2 gates of the three other row drivers on a predecode line, and its wire
 xrpln vss rpl vss vss sg13_lv_nmos w=4.8u l=0.13u

@@ -65,14 +65,14 @@ xrow a2 vss vss vss wlen wp1 iso wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl
 * the bit: its column at select 0
 xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + wlrb0 wlrb1 wlrb2 wlrb3 wlrb4 wlrb5 wlrb6 wlrb7 wlrb8 wlrb9 wlrb10 wlrb11 wlrb12 wlrb13 wlrb14 wlrb15
-+ preb rselb wsel dl dlb sae wen iso so vss vdd vddp vss column
++ preb rselb wsel rdl rdlb wdl wdlb sae wen iso so vss vdd vddp vss column
 
-* The other three legs of the bit load the data lines with their mux devices only. Their cells sit on
-* their own bitlines, which stay near VDDP, so they are left out to keep the run short.
-xrmo vddp vddp dl vdd sg13_lv_pmos w=0.9u l=0.13u ng=3
-xrmbo vddp vddp dlb vdd sg13_lv_pmos w=0.9u l=0.13u ng=3
-xwmo vddp vss dl vss sg13_lv_nmos w=6u l=0.13u ng=3
-xwmbo vddp vss dlb vss sg13_lv_nmos w=6u l=0.13u ng=3
+* The other three legs of the bit load the read and write pairs with their mux devices only. Their
+* cells sit on their own bitlines, which stay near VDDP, so they are left out to keep the run short.
+xrmo vddp vddp rdl vdd sg13_lv_pmos w=0.9u l=0.13u ng=3
+xrmbo vddp vddp rdlb vdd sg13_lv_pmos w=0.9u l=0.13u ng=3
+xwmo vddp vss wdl vss sg13_lv_nmos w=6u l=0.13u ng=3
+xwmbo vddp vss wdlb vss sg13_lv_nmos w=6u l=0.13u ng=3
 xq so qn vdd vdd vss inv
 
 * Row 0 holds 1 and every other row 0, the worst case for the split.
@@ -82,7 +82,7 @@ xq so qn vdd vdd vss inv
 .ic v(xcol.xleg.xc12.qb)={vdd} v(xcol.xleg.xc12.q)=0 v(xcol.xleg.xc13.qb)={vdd} v(xcol.xleg.xc13.q)=0 v(xcol.xleg.xc14.qb)={vdd} v(xcol.xleg.xc14.q)=0 v(xcol.xleg.xc15.qb)={vdd} v(xcol.xleg.xc15.q)=0
 
 .control
-save v(vdd) v(bl) v(blb) v(dl) v(dlb) v(sae) v(so) v(xcol.xleg.xc0.qb)
+save v(vdd) v(bl) v(blb) v(rdl) v(rdlb) v(sae) v(so) v(xcol.xleg.xc0.qb)
 + v(xcol.xleg.xc0.q) v(xcol.xleg.xc1.q) v(xcol.xleg.xc2.q) v(xcol.xleg.xc3.q) v(xcol.xleg.xc4.q) v(xcol.xleg.xc5.q) v(xcol.xleg.xc6.q) v(xcol.xleg.xc7.q) v(xcol.xleg.xc8.q) v(xcol.xleg.xc9.q) v(xcol.xleg.xc10.q) v(xcol.xleg.xc11.q) v(xcol.xleg.xc12.q) v(xcol.xleg.xc13.q) v(xcol.xleg.xc14.q) v(xcol.xleg.xc15.q)
 tran 2n 85n
 let half = v(vdd)[0] / 2
@@ -101,10 +101,10 @@ end
 meas tran sense when v(sae)=$&half rise=1 from=$&tr
 meas tran bl_sense find v(bl) at=$&sense
 meas tran blb_sense find v(blb) at=$&sense
-meas tran dl_sense find v(dl) at=$&sense
-meas tran dlb_sense find v(dlb) at=$&sense
-* the write left DL low, so DL shows what precharge restored by the read edge
-meas tran dl_edge find v(dl) at=$&tr
+meas tran dl_sense find v(rdl) at=$&sense
+meas tran dlb_sense find v(rdlb) at=$&sense
+* the write left BL low, so RDL at the read edge shows what precharge restored through the mux
+meas tran dl_edge find v(rdl) at=$&tr
 meas tran out_late find v(so) at=$&late
 
 * stored 1 in row 0, so Q - Qb stays positive unless the read flips it

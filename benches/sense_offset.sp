@@ -30,7 +30,7 @@ xiso2 iso_n iso vdd vdd vss inv
 xsae1 sae_in sae_n vdd vdd vss inv
 xsae2 sae_n sae vdd vdd vss inv wn=0.3u wp=0.6u
 
-xdut dl dlb preb sae wen iso out vdd vdd vss senseamp
+xdut dl dlb preb sae iso out vdd vdd vss senseamp
 xq out qn vdd vdd vss inv
 
 .control

@@ -1,7 +1,30 @@
-* column leg: 16 cells, bitline precharge and the two mux devices of one column
+* column leg: 16 cells, bitline precharge and the read and write mux devices of one column
 .include bitcell7t.sp
+
+* leg periphery: everything of a leg but its cells
+.subckt legperiph bl blb preb rselb wsel rdl rdlb wdl wdlb vdd vddp vss
+
+* precharge and equalizer, n-well on VDD
+xpbl bl preb vddp vdd sg13_lv_pmos w=0.30u l=0.13u
+xpblb blb preb vddp vdd sg13_lv_pmos w=0.30u l=0.13u
+xeq bl preb blb vdd sg13_lv_pmos w=0.15u l=0.13u
+
+* read mux to the read pair: a PMOS passes the split near VDD without a threshold drop
+xrm bl rselb rdl vdd sg13_lv_pmos w=0.30u l=0.13u
+xrmb blb rselb rdlb vdd sg13_lv_pmos w=0.30u l=0.13u
+
+* write mux from the write pair: an NMOS passes the driver's low level
+* Wide, because a write of 0 at sf_cold needs BL within about 30 mV of ground while PGL conducts.
+xwm bl wsel wdl vss sg13_lv_nmos w=2.0u l=0.13u
+xwmb blb wsel wdlb vss sg13_lv_nmos w=2.0u l=0.13u
+
+* wire load: 16 rows of metal-2 bitline, about 40 um
+xwbl bl vss cparasitic c=8f
+xwblb blb vss cparasitic c=8f
+.ends
+
 .subckt colleg bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlrb0 wlrb1 wlrb2 wlrb3 wlrb4 wlrb5 wlrb6 wlrb7 wlrb8 wlrb9 wlrb10 wlrb11 wlrb12 wlrb13 wlrb14 wlrb15
-+ preb rselb wsel dl dlb vdd vddp vss
++ preb rselb wsel rdl rdlb wdl wdlb vdd vddp vss
 
 xc0 bl blb wl0 wlrb0 vdd vss bitcell7t
 xc1 bl blb wl1 wlrb1 vdd vss bitcell7t
@@ -20,21 +43,5 @@ xc13 bl blb wl13 wlrb13 vdd vss bitcell7t
 xc14 bl blb wl14 wlrb14 vdd vss bitcell7t
 xc15 bl blb wl15 wlrb15 vdd vss bitcell7t
 
-* precharge and equalizer, n-well on VDD
-xpbl bl preb vddp vdd sg13_lv_pmos w=0.30u l=0.13u
-xpblb blb preb vddp vdd sg13_lv_pmos w=0.30u l=0.13u
-xeq bl preb blb vdd sg13_lv_pmos w=0.15u l=0.13u
-
-* read mux: PMOS passes the near-VDD swing without a threshold drop
-xrm bl rselb dl vdd sg13_lv_pmos w=0.30u l=0.13u
-xrmb blb rselb dlb vdd sg13_lv_pmos w=0.30u l=0.13u
-
-* write mux: NMOS passes the low level of the write driver
-* Wide, because a write of 0 at sf_cold needs BL within about 30 mV of ground while PGL conducts.
-xwm bl wsel dl vss sg13_lv_nmos w=2.0u l=0.13u
-xwmb blb wsel dlb vss sg13_lv_nmos w=2.0u l=0.13u
-
-* wire load: 16 rows of metal-2 bitline, about 40 um
-xwbl bl vss cparasitic c=8f
-xwblb blb vss cparasitic c=8f
+xper bl blb preb rselb wsel rdl rdlb wdl wdlb vdd vddp vss legperiph
 .ends

@@ -21,7 +21,7 @@ def array():
     word_lines = f"{bus('wl', ROWS)} {bus('wlrb', ROWS)}"
     lines = [
         BANNER,
-        "* array assembly: four bits, each a column (select 0) and three column legs sharing dl and dlb",
+        "* array assembly: four bits, each a column (select 0) and three column legs on its read and write pairs",
         ".include column.sp",
         ".include colleg.sp",
         "",
@@ -34,14 +34,15 @@ def array():
         lines.append(f"* bit {bit}: columns {SELECTS * bit} to {SELECTS * bit + SELECTS - 1}")
         column = SELECTS * bit
         lines.append(
-            f"xcol{bit} bl{column} blb{column} {word_lines} preb rselb0 wsel0 dl{bit} dlb{bit}"
+            f"xcol{bit} bl{column} blb{column} {word_lines} preb rselb0 wsel0"
+            f" rdl{bit} rdlb{bit} wdl{bit} wdlb{bit}"
             f" sae wen iso so{bit} d{bit} vdd vddp vss column"
         )
         for select in range(1, SELECTS):
             column = SELECTS * bit + select
             lines.append(
                 f"xleg{column} bl{column} blb{column} {word_lines} preb rselb{select} wsel{select}"
-                f" dl{bit} dlb{bit} vdd vddp vss colleg"
+                f" rdl{bit} rdlb{bit} wdl{bit} wdlb{bit} vdd vddp vss colleg"
             )
     lines.append(".ends")
     return "\n".join(lines) + "\n"

@@ -1,20 +1,17 @@
-* sense amplifier: data-line precharge, isolation, voltage latch and output latch
+* sense amplifier: read-pair precharge, isolation, voltage latch and output latch
 .include gates.sp
 
-.subckt senseamp dl dlb preb sae wen iso out vdd vddp vss
+.subckt senseamp rdl rdlb preb sae iso out vdd vddp vss
 
-* data-line precharge and equalizer, n-well on VDD
-* Sized to restore a data line that the write driver left at ground well inside the idle time.
-xpdl dl preb vddp vdd sg13_lv_pmos w=0.4u l=0.13u
-xpdlb dlb preb vddp vdd sg13_lv_pmos w=0.4u l=0.13u
-xeq dl preb dlb vdd sg13_lv_pmos w=0.3u l=0.13u
+* read-pair precharge and equalizer, n-well on VDD
+xpdl rdl preb vddp vdd sg13_lv_pmos w=0.4u l=0.13u
+xpdlb rdlb preb vddp vdd sg13_lv_pmos w=0.4u l=0.13u
+xeq rdl preb rdlb vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* isolation, open only while sae and wen are both low
-* The sae device sits next to the latch, so the latch node carries no stack capacitance once it opens.
-xiwa dl wen ia vdd sg13_lv_pmos w=0.6u l=0.13u
-xisa ia sae a vdd sg13_lv_pmos w=0.6u l=0.13u
-xiwb dlb wen ib vdd sg13_lv_pmos w=0.6u l=0.13u
-xisb ib sae b vdd sg13_lv_pmos w=0.6u l=0.13u
+* isolation, open until sae
+* The read mux is off in a write, so the read pair needs no write isolation.
+xisa rdl sae a vdd sg13_lv_pmos w=0.6u l=0.13u
+xisb rdlb sae b vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * cross-coupled latch
 * The NMOS pair sets the offset, about 8 mV sigma with this area. The PMOS are shorter, because they

@@ -47,7 +47,7 @@ xwsi wselb wsel vddp vdd vss inv wn=0.3u wp=0.6u
 * loads of the other three bits and the lines across the array
 xwpreb preb vss cparasitic c=35f
 xwwen wen vss cparasitic c=15f
-xwsae sae vss cparasitic c=16f
+xwsae sae vss cparasitic c=13f
 xwrs rselb vss cparasitic c=6f
 xwws wsel vss cparasitic c=6f
 
@@ -69,8 +69,8 @@ xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl1
 
 * The other three legs of the bit load the read and write pairs with their mux devices only. Their
 * cells sit on their own bitlines, which stay near VDDP, so they are left out to keep the run short.
-xrmo vddp vddp rdl vdd sg13_lv_pmos w=0.9u l=0.13u ng=3
-xrmbo vddp vddp rdlb vdd sg13_lv_pmos w=0.9u l=0.13u ng=3
+xrmo vddp vddp rdl vdd sg13_lv_pmos w=1.8u l=0.13u ng=3
+xrmbo vddp vddp rdlb vdd sg13_lv_pmos w=1.8u l=0.13u ng=3
 xwmo vddp vss wdl vss sg13_lv_nmos w=6u l=0.13u ng=3
 xwmbo vddp vss wdlb vss sg13_lv_nmos w=6u l=0.13u ng=3
 xq so qn vdd vdd vss inv
@@ -84,7 +84,10 @@ xq so qn vdd vdd vss inv
 .control
 save v(vdd) v(bl) v(blb) v(rdl) v(rdlb) v(sae) v(so) v(xcol.xleg.xc0.qb)
 + v(xcol.xleg.xc0.q) v(xcol.xleg.xc1.q) v(xcol.xleg.xc2.q) v(xcol.xleg.xc3.q) v(xcol.xleg.xc4.q) v(xcol.xleg.xc5.q) v(xcol.xleg.xc6.q) v(xcol.xleg.xc7.q) v(xcol.xleg.xc8.q) v(xcol.xleg.xc9.q) v(xcol.xleg.xc10.q) v(xcol.xleg.xc11.q) v(xcol.xleg.xc12.q) v(xcol.xleg.xc13.q) v(xcol.xleg.xc14.q) v(xcol.xleg.xc15.q)
-tran 2n 85n
+* Steps are capped at 0.2 ns. With steps of 0.5 to 0.7 ns across the word-line pulse, an ss_cold
+* sample stopped with a time step too small as wlen fell, and an ff_hot sample flipped a held cell
+* within one 0.4 ns step while nothing switched.
+tran 2n 85n 0 0.2n
 let half = v(vdd)[0] / 2
 
 * A failed operating point falls back to a transient one that drops the cell states, so check them.

@@ -1,30 +1,36 @@
 * sense_offset: sense-amplifier input offset by bisection in one run
+.include $ROOT/spice/colleg.sp
 
-* common mode 60 mV below VDD, as on the data lines at sae in a read
-.param vcm=0.06
+* common mode 150 mV below VDD, as on the read pair at sae in a read
+.param vcm=0.15
 
 * supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* data lines from the selected leg, one mismatch sample held across every trial
-* The four legs' mux drains add 8 fF per line (AC at 0.74 V), the write driver and wire the rest.
-vdl sdl 0 dc {vdd-vcm}
-vdlb sdlb 0 dc {vdd-vcm}
-rdl sdl dl 20k
-rdlb sdlb dlb 20k
-xwdl dl vss cparasitic c=12f
-xwdlb dlb vss cparasitic c=12f
+* Read pair loaded as in the array: the four legs' read mux devices, the selected one on to its
+* bitlines, and the pair's wire. The selected bitlines carry the junctions of 16 cells (11.4 fF,
+* measured on colleg at tt) besides the leg's own devices, and are set through 20 kohm, so one
+* mismatch sample is held across every trial.
+vbl sbl 0 dc {vdd-vcm}
+vblb sblb 0 dc {vdd-vcm}
+rbl sbl bl 20k
+rblb sblb blb 20k
+xcbl bl vss cparasitic c=11.4f
+xcblb blb vss cparasitic c=11.4f
+xsel bl blb vdd vss vss dl dlb vdd vdd vdd vdd vss legperiph
+xoff1 vdd vdd vdd vdd vss dl dlb vdd vdd vdd vdd vss legperiph
+xoff2 vdd vdd vdd vdd vss dl dlb vdd vdd vdd vdd vss legperiph
+xoff3 vdd vdd vdd vdd vss dl dlb vdd vdd vdd vdd vss legperiph
+xwdl dl vss cparasitic c=3f
+xwdlb dlb vss cparasitic c=3f
 
 * control drivers
 vpreb preb_in 0 {vdd}
-vwen wen_in 0 0
 viso iso_in 0 pwl(0 {vdd} 0.1n {vdd} 0.2n 0)
 vsae sae_in 0 pwl(0 0 0.4n 0 0.5n {vdd})
 xpreb1 preb_in preb_n vdd vdd vss inv
 xpreb2 preb_n preb vdd vdd vss inv wn=1.0u wp=2.0u
-xwen1 wen_in wen_n vdd vdd vss inv
-xwen2 wen_n wen vdd vdd vss inv
 xiso1 iso_in iso_n vdd vdd vss inv
 xiso2 iso_n iso vdd vdd vss inv
 xsae1 sae_in sae_n vdd vdd vss inv
@@ -34,7 +40,7 @@ xdut dl dlb preb sae iso out vdd vdd vss senseamp
 xq out qn vdd vdd vss inv
 
 .control
-save v(xdut.a) v(xdut.b) v(sdl)
+save v(xdut.a) v(xdut.b) v(sbl)
 set range = 0.064
 set lo = -$range
 set hi = $range
@@ -43,7 +49,7 @@ set hi = $range
 * Each trial is judged on the latch nodes, because near the offset the latch resolves too late
 * for out to follow within the trial and every such trial would read as a 0.
 tran 50p 3n
-let common = v(sdl)[0]
+let common = v(sbl)[0]
 set common = "$&common"
 let result = v(xdut.a)[length(v(xdut.a)) - 1] - v(xdut.b)[length(v(xdut.b)) - 1]
 if result > 0
@@ -58,8 +64,8 @@ while $step < 9
   set middle = "$&middle"
   let high = $common + $middle / 2
   let low = $common - $middle / 2
-  alter vdl dc = $&high
-  alter vdlb dc = $&low
+  alter vbl dc = $&high
+  alter vblb dc = $&low
   destroy all
   tran 50p 3n
   let result = v(xdut.a)[length(v(xdut.a)) - 1] - v(xdut.b)[length(v(xdut.b)) - 1]

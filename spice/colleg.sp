@@ -5,13 +5,13 @@
 .subckt legperiph bl blb preb rselb wsel rdl rdlb wdl wdlb vdd vddp vss
 
 * precharge and equalizer, n-well on VDD
-xpbl bl preb vddp vdd sg13_lv_pmos w=0.30u l=0.13u
-xpblb blb preb vddp vdd sg13_lv_pmos w=0.30u l=0.13u
+xpbl bl preb vddp vdd sg13_lv_pmos w=0.2u l=0.13u
+xpblb blb preb vddp vdd sg13_lv_pmos w=0.2u l=0.13u
 xeq bl preb blb vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * read mux to the read pair: a PMOS passes the split near VDD without a threshold drop
-xrm bl rselb rdl vdd sg13_lv_pmos w=0.30u l=0.13u
-xrmb blb rselb rdlb vdd sg13_lv_pmos w=0.30u l=0.13u
+xrm bl rselb rdl vdd sg13_lv_pmos w=0.6u l=0.13u
+xrmb blb rselb rdlb vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * write mux from the write pair: an NMOS passes the driver's low level
 * Wide, because a write of 0 at sf_cold needs BL within about 30 mV of ground while PGL conducts.

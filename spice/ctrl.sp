@@ -51,11 +51,10 @@ xfd2 d2n wck wckb d2r vddp vdd vss dff
 xfd3 d3n wck wckb d3r vddp vdd vss dff
 
 * register outputs, true levels
-xoa2 a2r ar2 vddp vdd vss inv
-xoa3 a3r ar3 vddp vdd vss inv
-* A4 and A5 feed rowdec's inverter and two high-predecode NAND2 each (about 11 um of gate)
-xoa4 a4r ar4 vddp vdd vss inv wn=0.6u wp=1.2u
-xoa5 a5r ar5 vddp vdd vss inv wn=0.6u wp=1.2u
+xoa2 a2r ar2 vddp vdd vss inv wn=0.3u wp=0.6u
+xoa3 a3r ar3 vddp vdd vss inv wn=0.3u wp=0.6u
+xoa4 a4r ar4 vddp vdd vss inv wn=0.3u wp=0.6u
+xoa5 a5r ar5 vddp vdd vss inv wn=0.3u wp=0.6u
 xod0 d0r dr0 vddp vdd vss inv
 xod1 d1r dr1 vddp vdd vss inv
 xod2 d2r dr2 vddp vdd vss inv
@@ -116,16 +115,8 @@ xq0a so0 q0n vdd vdd vss inv
 xq1a so1 q1n vdd vdd vss inv
 xq2a so2 q2n vdd vdd vss inv
 xq3a so3 q3n vdd vdd vss inv
-xq0b q0n iso q0i vdd vdd vss nor2 wn=0.3u wp=1.2u
-xq1b q1n iso q1i vdd vdd vss nor2 wn=0.3u wp=1.2u
-xq2b q2n iso q2i vdd vdd vss nor2 wn=0.3u wp=1.2u
-xq3b q3n iso q3i vdd vdd vss nor2 wn=0.3u wp=1.2u
-xq0c q0i q0j vdd vdd vss inv wn=0.3u wp=0.6u
-xq1c q1i q1j vdd vdd vss inv wn=0.3u wp=0.6u
-xq2c q2i q2j vdd vdd vss inv wn=0.3u wp=0.6u
-xq3c q3i q3j vdd vdd vss inv wn=0.3u wp=0.6u
-xq0d q0j q0 vdd vdd vss inv wn=0.6u wp=1.2u
-xq1d q1j q1 vdd vdd vss inv wn=0.6u wp=1.2u
-xq2d q2j q2 vdd vdd vss inv wn=0.6u wp=1.2u
-xq3d q3j q3 vdd vdd vss inv wn=0.6u wp=1.2u
+xq0b q0n iso q0 vdd vdd vss nor2 wn=0.3u wp=1.2u
+xq1b q1n iso q1 vdd vdd vss nor2 wn=0.3u wp=1.2u
+xq2b q2n iso q2 vdd vdd vss nor2 wn=0.3u wp=1.2u
+xq3b q3n iso q3 vdd vdd vss nor2 wn=0.3u wp=1.2u
 .ends

@@ -5,30 +5,44 @@
 .subckt predecode a2 a3 a4 a5 wlen wp1 iso pl0 pl1 pl2 pl3 ph0 ph1 ph2 ph3 wp1g vdd vddp vss
 
 * address complements
-xi2 a2 a2b vddp vdd vss inv
-xi3 a3 a3b vddp vdd vss inv
-* A4 and A5 and their complements each drive two high-predecode NAND2 of 2.4u + 2.4u
-xi4 a4 a4b vddp vdd vss inv wn=0.6u wp=1.2u
-xi5 a5 a5b vddp vdd vss inv wn=0.6u wp=1.2u
+xi2 a2 a2b vddp vdd vss inv wn=0.3u wp=0.6u
+xi3 a3 a3b vddp vdd vss inv wn=0.3u wp=0.6u
+xi4 a4 a4b vddp vdd vss inv wn=0.3u wp=0.6u
+xi5 a5 a5b vddp vdd vss inv wn=0.3u wp=0.6u
 
-* low predecode: the address pair is decoded first so that wlen meets a two-high stack
-xql0 a3 a2 ql0 vddp vdd vss nor2
-xql1 a3 a2b ql1 vddp vdd vss nor2
-xql2 a3b a2 ql2 vddp vdd vss nor2
-xql3 a3b a2b ql3 vddp vdd vss nor2
-xpl0 wlen ql0 pl0 vddp vdd vss nand2 wn=2.4u wp=4u
-xpl1 wlen ql1 pl1 vddp vdd vss nand2 wn=2.4u wp=4u
-xpl2 wlen ql2 pl2 vddp vdd vss nand2 wn=2.4u wp=4u
-xpl3 wlen ql3 pl3 vddp vdd vss nand2 wn=2.4u wp=4u
+* Low predecode. The address pair is decoded while wlen is low, and wlen then reaches only the
+* selected line's driver, through a pass gate, so that it swings one driver's gate and not four.
+* An unselected driver's input is held low.
+xql0 a3 a2 ql0 vddp vdd vss nor2 wn=0.3u wp=1.2u
+xql1 a3 a2b ql1 vddp vdd vss nor2 wn=0.3u wp=1.2u
+xql2 a3b a2 ql2 vddp vdd vss nor2 wn=0.3u wp=1.2u
+xql3 a3b a2b ql3 vddp vdd vss nor2 wn=0.3u wp=1.2u
+xqb0 a3b a2b qlb0 vddp vdd vss nand2 wn=0.6u wp=0.6u
+xqb1 a3b a2 qlb1 vddp vdd vss nand2 wn=0.6u wp=0.6u
+xqb2 a3 a2b qlb2 vddp vdd vss nand2 wn=0.6u wp=0.6u
+xqb3 a3 a2 qlb3 vddp vdd vss nand2 wn=0.6u wp=0.6u
+xpg0 wlen en0 ql0 qlb0 vdd vss tgate wn=0.8u wp=0.8u
+xpg1 wlen en1 ql1 qlb1 vdd vss tgate wn=0.8u wp=0.8u
+xpg2 wlen en2 ql2 qlb2 vdd vss tgate wn=0.8u wp=0.8u
+xpg3 wlen en3 ql3 qlb3 vdd vss tgate wn=0.8u wp=0.8u
+xpo0 en0 qlb0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpo1 en1 qlb1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpo2 en2 qlb2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpo3 en3 qlb3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* line drivers: four row-driver pl inputs (4 x 2.4 um) and 4 fF of wire
+xpl0 en0 pl0 vddp vdd vss inv wn=2u wp=3u
+xpl1 en1 pl1 vddp vdd vss inv wn=2u wp=3u
+xpl2 en2 pl2 vddp vdd vss inv wn=2u wp=3u
+xpl3 en3 pl3 vddp vdd vss inv wn=2u wp=3u
 
 * high predecode, active low, settled before wlen
-* Each line carries the NOR2 gates of four row drivers (4 x 7.6 um) and 4 fF of wire. The 2.4u stack
-* falls at about a fanout of six; with 0.6u it took 3 ns at sf_cold and the word line rose after
-* the replica had fired sae.
-xph0 a5b a4b ph0 vddp vdd vss nand2 wn=2.4u wp=2.4u
-xph1 a5b a4 ph1 vddp vdd vss nand2 wn=2.4u wp=2.4u
-xph2 a5 a4b ph2 vddp vdd vss nand2 wn=2.4u wp=2.4u
-xph3 a5 a4 ph3 vddp vdd vss nand2 wn=2.4u wp=2.4u
+* Each line carries the ph gates of four row drivers (4 x 1.1 um) and 4 fF of wire. With a 0.6u
+* stack and heavier lines it once took 3 ns at sf_cold, and the word line rose after the replica
+* had fired sae.
+xph0 a5b a4b ph0 vddp vdd vss nand2 wn=1.2u wp=1.2u
+xph1 a5b a4 ph1 vddp vdd vss nand2 wn=1.2u wp=1.2u
+xph2 a5 a4b ph2 vddp vdd vss nand2 wn=1.2u wp=1.2u
+xph3 a5 a4 ph3 vddp vdd vss nand2 wn=1.2u wp=1.2u
 
 * predecode lines run the height of the array
 xwpl0 pl0 vss cparasitic c=4f
@@ -51,11 +65,21 @@ xwwpg wp1g vss cparasitic c=4f
 .subckt rowdriver ph pl wp1g iso wl wlrb vdd vddp vss
 
 * NOR2 word-line driver (16 cells with 1.4u of pass gate each, 6 fF of wire, the WLRB gate)
-xd ph pl wl vddp vdd vss nor2 wn=1.6u wp=6u
+* The pl NMOS ends a read and is wide; the ph NMOS only holds an unselected row low. The PMOS stack
+* is narrow on purpose: the word line rises slowly, so the cells draw little current before the
+* replica ends the pulse, and the bitlines swing less.
+xdpa wlp ph vddp vdd sg13_lv_pmos w=1.2u l=0.13u
+xdpb wl pl wlp vdd sg13_lv_pmos w=1.2u l=0.13u
+xdna wl ph vss vss sg13_lv_nmos w=0.3u l=0.13u
+xdnb wl pl vss vss sg13_lv_nmos w=1.6u l=0.13u
+
+* write assist: once WLRB falls in phase 1, this PMOS takes the word line to VDDP
+xa wl wlrb vddp vdd sg13_lv_pmos w=2u l=0.13u
 
 * WLRB follows the row's own word line, so phase 1 can never open before WL is up
-* NAND2 WLRB gate (16 PMR gates of 0.45u)
-xg wl wp1g wlrb vdd vdd vss nand2 wn=1.2u wp=1u
+* NAND2 WLRB gate (16 PMR gates of 0.45u). Its NMOS are wide, so that WLRB falls and the write
+* assist engages while the slow word line is still near 0.3 V.
+xg wl wp1g wlrb vdd vdd vss nand2 wn=2u wp=1u
 
 * word-line and WLRB wires, about 40 um across 16 columns
 xwwl wl vss cparasitic c=6f

@@ -1,60 +1,74 @@
 * crossvt7 word-line generator: replica-timed wlen, wp1, sae and done
 .include gates.sp
-.subckt wlgen aclk wr iso wlen wp1 sae done vdd vddp vss k=2 wpg=0.6u wpd=0.9u wpgl=0.8u
+.subckt wlgen aclk wr iso wlen wp1 sae done vdd vddp vss k=2 kread=14 wpg=0.6u wpd=0.9u wpgl=0.8u
 
-* Replica column. k replica cells discharge the replica bitline at k times the read current of one
-* cell, through a pass gate and pull-down sized as PGR and PDR of bitcell7t (the weaker read side),
-* so wpg and wpd change with the cell; wpgl is PGL, for the replica word line's load.
-* The on cells are merged into one pass gate and one pull-down, and the off cells into one pass gate,
-* with the bitline junctions given as 16 separate drains so that the load equals a real bitline.
+* Replica column, half a bitline long. k cells discharge it in a write and kread cells in a read,
+* each through a pass gate and pull-down sized as PGR and PDR of bitcell7t (the weaker read side),
+* so wpg and wpd change with the cell. One cell on half a bitline discharges it as two do a whole
+* one. The on cells are merged into one pass gate and one pull-down per group; the junctions of
+* the line's 8 cells sit on the first pass gate, and the second is given almost none.
 xrpg rbl rwl rn vss sg13_lv_nmos w={k*wpg} l=0.13u
-+ ad={k*wpg*0.34u} as={k*wpg*0.34u} pd={k*2*(wpg+0.34u)} ps={k*2*(wpg+0.34u)}
++ ad={8*wpg*0.34u} as={k*wpg*0.34u} pd={8*2*(wpg+0.34u)} ps={k*2*(wpg+0.34u)}
 xrpd rn vdd vss vss sg13_lv_nmos w={k*wpd} l=0.13u
-xrof rbl vss vss vss sg13_lv_nmos w={(16-k)*wpg} l=0.13u
-+ ad={(16-k)*wpg*0.34u} as={(16-k)*wpg*0.34u} pd={(16-k)*2*(wpg+0.34u)} ps={(16-k)*2*(wpg+0.34u)}
-xrwire rbl vss cparasitic c=8f
+xrpgr rbl rwl rnr vss sg13_lv_nmos w={(kread-k)*wpg} l=0.13u
++ ad=1e-15 as={(kread-k)*wpg*0.34u} pd=1e-9 ps={(kread-k)*2*(wpg+0.34u)}
+xrpdr rnr wrb vss vss sg13_lv_nmos w={(kread-k)*wpd} l=0.13u
+xrwire rbl vss cparasitic c=4f
 
-* replica precharge and the drains of a real column's equalizer and mux devices
+* replica precharge, and half the drains of a real column's equalizer and mux devices
 xrpre rbl ack vddp vdd sg13_lv_pmos w=0.3u l=0.13u
-xreq rbl vdd vddp vdd sg13_lv_pmos w=0.15u l=0.13u
 xrrm rbl vdd vddp vdd sg13_lv_pmos w=0.3u l=0.13u
-xrwm rbl vss vddp vss sg13_lv_nmos w=2u l=0.13u
+xrwm rbl vss vddp vss sg13_lv_nmos w=1u l=0.13u
 
 * access gate, held off by iso
 xisob iso isob vddp vdd vss inv
 xackb aclk isob ackb vddp vdd vss nand2 wn=0.4u wp=0.4u
 xack ackb ack vddp vdd vss inv
 
-* word-line enable: ends on sae in a read and on the end of phase 2 in a write
+* Word-line enable, ended by the replica bitline in a read and by the end of phase 2 in a write.
+* The replica bitline drives the bottom pair of this gate itself, so that the word line falls three
+* stages after it trips. wr holds the pair on in a write.
 xwlx p2end iso wlx vddp vdd vss nor2
-xwlenb wlx saen aclk wlenb vddp vdd vss nand3 wn=2u wp=3u
-xwlen wlenb wlen vddp vdd vss inv wn=5u wp=5u
+xwln1 wlenb aclk wln1 vss sg13_lv_nmos w=2u l=0.13u
+xwln2 wln1 wlx wln2 vss sg13_lv_nmos w=2u l=0.13u
+xwln3 wln2 rbl vss vss sg13_lv_nmos w=0.5u l=0.13u
+xwln4 wln2 wr vss vss sg13_lv_nmos w=2u l=0.13u
+xwlp1 wlenb aclk vddp vdd sg13_lv_pmos w=2u l=0.13u
+xwlp2 wlenb wlx vddp vdd sg13_lv_pmos w=2u l=0.13u
+xwlp3 wlenb rbl wlp3 vdd sg13_lv_pmos w=2.5u l=0.13u
+xwlp4 wlp3 wr vddp vdd sg13_lv_pmos w=2.5u l=0.13u
+xwlen wlenb wlen vddp vdd vss inv wn=2.5u wp=3u
 xwwlen wlen vss cparasitic c=4f
 
-* Replica word line: a copy of rowdec's low-predecode NAND2 and row driver with the loads of a real
-* predecode line and word line, so that the replica bitline starts when a real word line rises.
-* Two small inverters from wlen fired sae as the word line reached VDD at sf_cold, with about
-* 50 mV of data-line split.
-xrpl wlen vddp rpl vddp vdd vss nand2 wn=2.4u wp=4u
-* the NOR2 gates of the three other row drivers on a predecode line, and its wire
-xrpln vss rpl vss vss sg13_lv_nmos w=4.8u l=0.13u
-xrplp vddp rpl vddp vdd sg13_lv_pmos w=18u l=0.13u
-xrplw rpl vss cparasitic c=4f
-* row driver as in rowdec, its high predecode input selected (low)
-xrwd vss rpl rwl vddp vdd vss nor2 wn=1.6u wp=6u
-* The other pass gates of 16 cells (PGL and PGR), source and drain high like a precharged
-* bitline, the WLRB NAND2 input, the word-line wire and the clamp.
-xrwlg vddp rwl vddp vss sg13_lv_nmos w={16*(wpgl+wpg)-k*wpg} l=0.13u
-xrwln vss rwl vss vss sg13_lv_nmos w=1.2u l=0.13u
-xrwlp vdd rwl vdd vdd sg13_lv_pmos w=1u l=0.13u
-xrwlw rwl vss cparasitic c=6f
-xrcl rwl iso vss vss sg13_lv_nmos w=0.3u l=0.13u
+* Replica word line, half of a real one: rowdec's path for a selected line and a row driver with
+* half their loads, so that the replica bitline starts and stops with the word line. The read
+* cells stand for most of the half row's pass gates, so kread is at most 18.
+xrpg wlen rpen vddp vss vdd vss tgate wn=0.4u wp=0.4u
+xrpd rpen rpl vddp vdd vss inv wn=1u wp=1.5u
+* the pl gates of the three other row drivers on a predecode line, and its wire
+xrpln vss rpl vss vss sg13_lv_nmos w=2.4u l=0.13u
+xrplp vddp rpl vddp vdd sg13_lv_pmos w=1.8u l=0.13u
+xrplw rpl vss cparasitic c=2f
+xrwpa rwp vss vddp vdd sg13_lv_pmos w=0.8u l=0.13u
+xrwpb rwl rpl rwp vdd sg13_lv_pmos w=0.8u l=0.13u
+xrwna rwl vss vss vss sg13_lv_nmos w=0.15u l=0.13u
+xrwnb rwl rpl vss vss sg13_lv_nmos w=0.8u l=0.13u
+* WLRB gate and write assist as in a row, and half of the row's PMR gates on WLRB
+xrwrb rwl wp1 rwlrb vddp vdd vss nand2 wn=1u wp=0.5u
+xrwra rwl rwlrb vddp vdd sg13_lv_pmos w=1u l=0.13u
+xrpmr vss rwlrb vss vss sg13_lv_nmos w=3.6u l=0.13u
+* the rest of the half row's pass gates, its wire and the clamp
+xrwlg vddp rwl vddp vss sg13_lv_nmos w=0.15u l=0.13u
+xrwlw rwl vss cparasitic c=3f
+xrcl rwl iso vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* trip and sense enable; sae drives four sense-amplifier tails and 30 um of wire
+* trip, and sense enable once the replica word line has fallen in a read, when the split is complete
+* sae drives four sense-amplifier tails and 30 um of wire
 xtrip rbl trip vddp vdd vss inv wn=0.3u wp=1.2u
 xwrb wr wrb vddp vdd vss inv
-xsaen trip wrb ack saen vddp vdd vss nand3 wn=1.5u wp=1u
-xsae saen sae vddp vdd vss inv wn=1.5u wp=3u
+xrwlb rwl rwlb vddp vdd vss inv
+xsaen trip wrb rwlb saen vddp vdd vss nand3
+xsae saen sae vddp vdd vss inv wn=0.6u wp=1.2u
 
 * Write phases. wp1 rises with wlen so that WLRB falls right behind WL. wr must have settled by then,
 * one stage after aclk, or a read that follows a write sees a short wp1 pulse.

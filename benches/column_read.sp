@@ -109,6 +109,8 @@ meas tran dlb_sense find v(rdlb) at=$&sense
 * the write left BL low, so RDL at the read edge shows what precharge restored through the mux
 meas tran dl_edge find v(rdl) at=$&tr
 meas tran out_late find v(so) at=$&late
+* row 0 holds 1, and ISO left the output low, so the read raises it once
+meas tran out_rise when v(so)=$&half rise=1 from=$&tr
 
 * stored 1 in row 0, so Q - Qb stays positive unless the read flips it
 let cell = v(xcol.xleg.xc0.q) - v(xcol.xleg.xc0.qb)
@@ -118,6 +120,7 @@ meas tran cell_end find cell at=85n
 let split_mv = 1000 * (bl_sense - blb_sense)
 let dl_split_mv = 1000 * (dl_sense - dlb_sense)
 let sae_ns = 1e9 * (sense - tr)
+let out_ns = 1e9 * (out_rise - tr)
 let precharge_mv = 1000 * (v(vdd)[0] - dl_edge)
 let read_errors = 0
 if out_late < half
@@ -131,6 +134,7 @@ end
 echo split_mv = $&split_mv
 echo dl_split_mv = $&dl_split_mv
 echo sae_ns = $&sae_ns
+echo out_ns = $&out_ns
 echo precharge_mv = $&precharge_mv
 echo read_errors = $&read_errors
 echo disturb_flips = $&disturb_flips

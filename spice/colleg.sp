@@ -10,6 +10,8 @@ xpblb blb preb vddp vdd sg13_lv_pmos w=0.2u l=0.13u
 xeq bl preb blb vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * read mux to the read pair: a PMOS passes the split near VDD without a threshold drop
+* 0.6u, so that the read pair (13 fF with the sense amplifier) settles onto the bitline between the
+* word-line fall and sae. It stops following a bitline below about 0.5 V.
 xrm bl rselb rdl vdd sg13_lv_pmos w=0.6u l=0.13u
 xrmb blb rselb rdlb vdd sg13_lv_pmos w=0.6u l=0.13u
 

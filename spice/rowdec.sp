@@ -29,14 +29,14 @@ xpo0 en0 qlb0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xpo1 en1 qlb1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xpo2 en2 qlb2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xpo3 en3 qlb3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-* line drivers: four row-driver pl inputs (4 x 2.4 um) and 4 fF of wire
+* line drivers: four row-driver pl inputs (4 x 2.8 um) and 4 fF of wire
 xpl0 en0 pl0 vddp vdd vss inv wn=2u wp=3u
 xpl1 en1 pl1 vddp vdd vss inv wn=2u wp=3u
 xpl2 en2 pl2 vddp vdd vss inv wn=2u wp=3u
 xpl3 en3 pl3 vddp vdd vss inv wn=2u wp=3u
 
 * high predecode, active low, settled before wlen
-* Each line carries the ph gates of four row drivers (4 x 1.1 um) and 4 fF of wire. With a 0.6u
+* Each line carries the ph gates of four row drivers (4 x 1.5 um) and 4 fF of wire. With a 0.6u
 * stack and heavier lines it once took 3 ns at sf_cold, and the word line rose after the replica
 * had fired sae.
 xph0 a5b a4b ph0 vddp vdd vss nand2 wn=1.2u wp=1.2u
@@ -67,7 +67,8 @@ xwwpg wp1g vss cparasitic c=4f
 * NOR2 word-line driver (16 cells with 1.4u of pass gate each, 6 fF of wire, the WLRB gate)
 * The pl NMOS ends a read and is wide; the ph NMOS only holds an unselected row low. The PMOS stack
 * is narrow on purpose: the word line rises slowly, so the cells draw little current before the
-* replica ends the pulse, and the bitlines swing less.
+* replica ends the pulse, and the bitlines swing less. Below 1.2u the split came to depend on the
+* match between this PMOS and the replica's, and spread from 94 to 373 mV over 30 samples at tt.
 xdpa wlp ph vddp vdd sg13_lv_pmos w=1.2u l=0.13u
 xdpb wl pl wlp vdd sg13_lv_pmos w=1.2u l=0.13u
 xdna wl ph vss vss sg13_lv_nmos w=0.3u l=0.13u

@@ -27,7 +27,7 @@ xack ackb ack vddp vdd vss inv
 
 * Word-line enable, ended by the replica bitline in a read and by the end of phase 2 in a write.
 * The replica bitline drives the bottom pair of this gate itself, so that the word line falls three
-* stages after it trips. wr holds the pair on in a write.
+* stages after it trips, at about 0.3 V at tt. wr holds the pair on in a write.
 xwlx p2end iso wlx vddp vdd vss nor2
 xwln1 wlenb aclk wln1 vss sg13_lv_nmos w=2u l=0.13u
 xwln2 wln1 wlx wln2 vss sg13_lv_nmos w=2u l=0.13u
@@ -49,6 +49,9 @@ xrpd rpen rpl vddp vdd vss inv wn=1u wp=1.5u
 xrpln vss rpl vss vss sg13_lv_nmos w=2.4u l=0.13u
 xrplp vddp rpl vddp vdd sg13_lv_pmos w=1.8u l=0.13u
 xrplw rpl vss cparasitic c=2f
+* The replica's pull-up is 0.8u, not half of the row's 1.2u, so its word line leads a little and the
+* pulse ends at about 200 mV on the read pair at ss_cold and fs_hot. With 0.9u the least of 30
+* samples at ss_cold fell to 70 mV.
 xrwpa rwp vss vddp vdd sg13_lv_pmos w=0.8u l=0.13u
 xrwpb rwl rpl rwp vdd sg13_lv_pmos w=0.8u l=0.13u
 xrwna rwl vss vss vss sg13_lv_nmos w=0.15u l=0.13u

@@ -2,7 +2,7 @@
 
 Usage: python3 -m measure.cell_write (the run folder is $SIGNOFF_DIR, the supply $SIGNOFF_VDD).
 
-A verdict is the signed Q - Qb toward the intended value 0.5 ns before the end of its slot, when
+A verdict is the signed Q - Qb toward the intended value 0.5 ns before the end of its write, when
 the cell has settled. A margin is the same difference taken while the write is still under way:
 for a selected cell at the end of the phase that writes its value (the 50% rise of WLRB for a 0,
 the 50% fall of WL for a 1), and for a half-selected cell the lesser of the two.
@@ -18,15 +18,15 @@ from measure.waves import WaveError, crossings, load_wrdata, read_values, value_
 CELLS = 16
 SELECTS = 4
 SETTLE = 0.5e-9
-QUIET = 2e-9
+QUIET = 1.5e-9
 
-# condition: phase 1 in T1, phase 2 in T2; two slots each, in this order
-CONDITIONS = {
-    "p1short": (0.6, 1.0),
-    "p1long": (1.5, 1.0),
-    "p2short": (1.0, 0.6),
-}
-SLOTS_PER_CONDITION = 2
+# judged writes in run order: condition, phase 1 in T1, phase 2 in T2
+SLOTS = [
+    ("p1long", 1.5, 1.0),
+    ("p1short", 0.6, 1.0),
+    ("p2short", 1.0, 0.6),
+]
+TIMING = ["t1", "t2"] + [f"start{index + 1}" for index in range(len(SLOTS))] + ["finish"]
 
 # Judged phases must come within this of their targets, or the run proves nothing.
 PHASE_TOLERANCE = 0.04
@@ -35,9 +35,12 @@ PHASE_FLOOR = 30e-12
 
 def read_timing(path):
     values = read_values(path)
-    for name in ("t1", "t2", "slot", "first", "window"):
+    for name in TIMING:
         if name not in values or not np.isfinite(values[name]) or values[name] <= 0:
             raise WaveError(f"{path}: no positive {name}")
+    bounds = [values[name] for name in TIMING[2:]]
+    if any(later <= earlier for earlier, later in zip(bounds, bounds[1:])):
+        raise WaveError(f"{path}: judged writes out of order")
     return values
 
 
@@ -46,12 +49,12 @@ def edges(time, values, level, rising):
     return at[direction > 0] if rising else at[direction < 0]
 
 
-def phases(waves, vdd, start, stop):
+def phases(waves, vdd, start, stop, word_line="v(wl0)", wlrb="v(wlrb0)"):
     """WL rise, WLRB rise and WL fall inside one window, each exactly once."""
     time = waves["time"]
     half = vdd / 2
     found = []
-    for name, rising in (("v(wl0)", True), ("v(wlrb0)", True), ("v(wl0)", False)):
+    for name, rising in ((word_line, True), (wlrb, True), (word_line, False)):
         at = edges(time, waves[name], half, rising)
         at = at[(at > start) & (at < stop)]
         if len(at) != 1:
@@ -59,14 +62,13 @@ def phases(waves, vdd, start, stop):
         found.append(float(at[0]))
     wl_rise, wlrb_rise, wl_fall = found
     if not wl_rise < wlrb_rise < wl_fall:
-        raise WaveError(f"WL and WLRB out of order from {start:.4g} s")
+        raise WaveError(f"{word_line} and {wlrb} out of order from {start:.4g} s")
     return wl_rise, wlrb_rise, wl_fall
 
 
-def measure_t1_t2(waves, vdd, window):
-    wl_rise, wlrb_rise, wl_fall = phases(waves, vdd, 0.0, window)
-    if wl_fall > window - 1e-9:
-        raise WaveError("wlgen's word line did not fall before the access window closed")
+def measure_t1_t2(waves, vdd):
+    """T1 and T2 of wlgen's own write, on its own row, from the first transient."""
+    wl_rise, wlrb_rise, wl_fall = phases(waves, vdd, 0.0, waves["time"][-1], "v(wlg)", "v(wlrbg)")
     return wlrb_rise - wl_rise, wl_fall - wlrb_rise
 
 
@@ -80,26 +82,23 @@ def difference(waves, cell):
 
 
 def check_held(waves, first):
-    """Half-selected cells must still hold their initial data when the judged writes begin."""
+    """Row 0 is only read before the judged writes, so every cell must still hold its initial data."""
     time = waves["time"]
     for cell in range(CELLS):
-        if cell % SELECTS == 0:
-            continue
         dq = difference(waves, cell)
         if value_at(time, dq, time[0]) * value_at(time, dq, first) <= 0:
-            raise WaveError(f"half-selected cell {cell} changed before the judged writes")
+            raise WaveError(f"cell {cell} changed before the judged writes")
 
 
-def judge(waves, vdd, t1, t2, start, slot, phase1, phase2, index):
-    """(cell, selected, failed, margin in volts or None) for every cell in one slot."""
+def judge(waves, vdd, t1, t2, start, stop, phase1, phase2, index):
+    """(cell, selected, failed, margin in volts or None) for every cell in one judged write."""
     time = waves["time"]
-    stop = start + slot
     wl_rise, wlrb_rise, wl_fall = phases(waves, vdd, start, stop)
-    check_phase(wlrb_rise - wl_rise, phase1 * t1, f"phase 1 of slot {index + 1}")
-    check_phase(wl_fall - wlrb_rise, phase2 * t2, f"phase 2 of slot {index + 1}")
+    check_phase(wlrb_rise - wl_rise, phase1 * t1, f"phase 1 of write {index + 1}")
+    check_phase(wl_fall - wlrb_rise, phase2 * t2, f"phase 2 of write {index + 1}")
     instant = stop - SETTLE
     if wl_fall > instant - QUIET:
-        raise WaveError(f"slot {index + 1} leaves no time to settle after WL falls")
+        raise WaveError(f"write {index + 1} leaves no time to settle after WL falls")
     results = []
     for cell in range(CELLS):
         dq = difference(waves, cell)
@@ -126,19 +125,15 @@ def judge(waves, vdd, t1, t2, start, slot, phase1, phase2, index):
 
 def figures(folder, vdd):
     timing = read_timing(folder / "cell_write_timing.txt")
+    t1, t2 = measure_t1_t2(load_wrdata(folder / "cell_write_gen.txt"), vdd)
     waves = load_wrdata(folder / "cell_write.txt")
-    t1, t2 = measure_t1_t2(waves, vdd, timing["window"])
     if abs(t1 - timing["t1"]) > 2e-12 or abs(t2 - timing["t2"]) > 2e-12:
         raise WaveError("T1 and T2 from the waveform differ from those the bench scheduled with")
-    check_held(waves, timing["first"])
+    check_held(waves, timing["start1"])
+    bounds = [timing[name] for name in TIMING[2:]]
     judged = {}
-    index = 0
-    for condition, (phase1, phase2) in CONDITIONS.items():
-        judged[condition] = []
-        for _ in range(SLOTS_PER_CONDITION):
-            start = timing["first"] + index * timing["slot"]
-            judged[condition] += judge(waves, vdd, t1, t2, start, timing["slot"], phase1, phase2, index)
-            index += 1
+    for index, (condition, phase1, phase2) in enumerate(SLOTS):
+        judged[condition] = judge(waves, vdd, t1, t2, bounds[index], bounds[index + 1], phase1, phase2, index)
 
     def count_and_least(condition, selected):
         chosen = [(failed, margin) for _, kind, failed, margin in judged[condition] if kind == selected]

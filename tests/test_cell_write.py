@@ -7,13 +7,21 @@ from measure.waves import WaveError
 VDD = 0.75
 T1 = 4e-9
 T2 = 2e-9
-SLOT = 1.5 * T1 + T2 + 7e-9
-FIRST = 35e-9
-WINDOW = 19e-9
+FIRST = 0.3e-9
 RAMP = 50e-12
-GEN_RISE = 3.8e-9
-CALIBRATION_RISE = 24e-9
-SCHEDULE = [(phase1, phase2) for phase1, phase2 in cell_write.CONDITIONS.values() for _ in range(2)]
+GEN_RISE = 2.5e-9
+SCHEDULE = [(phase1, phase2) for _, phase1, phase2 in cell_write.SLOTS]
+
+
+def slot_starts():
+    """Start of each judged write and the end of the last, as the bench lays them out."""
+    starts = [FIRST]
+    for phase1, phase2 in SCHEDULE:
+        starts.append(starts[-1] + 4e-9 + phase1 * T1 + phase2 * T2)
+    return starts
+
+
+STARTS = slot_starts()
 
 
 def pulse(time, rise, fall, low, high):
@@ -24,55 +32,52 @@ def pulse(time, rise, fall, low, high):
 
 
 def level(bit, slot):
-    """Data of a bit in a judged slot, in units of VDD: the first slot inverts the pattern written before."""
+    """Data of a bit in a judged write, in units of VDD: even bits write 0 first, then alternate."""
     return 1.0 if (bit + slot) % 2 == 1 else -1.0
 
 
-def slot_edges(slot, stretch=1.0):
+def slot_edges(slot, stretch=None):
     phase1, phase2 = SCHEDULE[slot]
-    rise = FIRST + slot * SLOT + 2e-9
-    p1_end = rise + stretch * phase1 * T1
+    factor = stretch[1] if stretch and stretch[0] == slot else 1.0
+    rise = STARTS[slot] + 1.5e-9
+    p1_end = rise + factor * phase1 * T1
     return rise, p1_end, p1_end + phase2 * T2
 
 
-def run_waves(during=None, finals=None, stretch=1.0, wrong_order=False, early_flip=None):
-    """The whole run. during[(cell, slot)] is Q - Qb in phases 1 and 2, finals[(cell, slot)] after WL falls."""
+def run_waves(during=None, finals=None, stretch=None, wrong_order=False, early_flip=None):
+    """The whole run. during[(cell, slot)] is Q - Qb in phases 1 and 2, finals[(cell, slot)] after WL falls,
+    stretch (slot, factor) scales phase 1 of one write."""
     during = during or {}
     finals = finals or {}
-    time = np.linspace(0, FIRST + 6 * SLOT, 20001)
-    gen_fall = GEN_RISE + T1 + T2
-    wl = pulse(time, GEN_RISE, gen_fall, 0, VDD) + pulse(time, CALIBRATION_RISE, CALIBRATION_RISE + T1 + T2, 0, VDD)
-    wlrb = VDD - pulse(time, GEN_RISE + 0.4e-9, GEN_RISE + T1, 0, VDD)
-    wlrb -= pulse(time, CALIBRATION_RISE + 0.4e-9, CALIBRATION_RISE + T1, 0, VDD)
-    data = {bit: np.where(time < FIRST, VDD if bit % 2 == 0 else 0.0, 0.0) for bit in range(4)}
-    for slot in range(6):
+    time = np.linspace(0, STARTS[-1], 20001)
+    wl = np.zeros_like(time)
+    wlrb = np.full_like(time, VDD)
+    data = {bit: np.full_like(time, VDD if level(bit, 0) > 0 else 0.0) for bit in range(4)}
+    for slot in range(3):
         rise, p1_end, fall = slot_edges(slot, stretch)
         wl += pulse(time, rise, fall, 0, VDD)
         if wrong_order:
             wlrb -= pulse(time, rise - 0.5e-9, rise - 0.2e-9, 0, VDD)
         else:
-            wlrb -= pulse(time, rise + 0.4e-9, p1_end, 0, VDD)
-        inside = (time >= FIRST + slot * SLOT) & (time < FIRST + (slot + 1) * SLOT)
+            wlrb -= pulse(time, rise + 0.2e-9, p1_end, 0, VDD)
+        inside = (time >= STARTS[slot] - 1e-9) & (time < STARTS[slot + 1] - 1e-9)
         for bit in range(4):
             data[bit] = np.where(inside, VDD if level(bit, slot) > 0 else 0.0, data[bit])
     result = {"time": time, "v(wl0)": wl, "v(wlrb0)": wlrb}
     for bit in range(4):
         result[f"v(d{bit})"] = data[bit]
     for cell in range(16):
-        bit = cell // 4
-        selected = cell % 4 == 0
+        bit, select = divmod(cell, 4)
+        selected = select == 0
         if selected:
-            state = -1.0 if bit % 2 == 0 else 1.0
+            state = -level(bit, 0)
         else:
-            state = 1.0 if (bit + cell % 4) % 2 == 0 else -1.0
+            state = 1.0 if (bit + select) % 2 == 1 else -1.0
         difference = np.full_like(time, state * VDD)
-        if selected:
-            difference = np.where(time > gen_fall + 1e-9, -state * VDD, difference)
-            state = -state
         if early_flip == cell:
-            difference = np.where(time > CALIBRATION_RISE + 1e-9, -state * VDD, difference)
+            difference = np.where(time > 0.1e-9, -state * VDD, difference)
             state = -state
-        for slot in range(6):
+        for slot in range(3):
             rise, p1_end, fall = slot_edges(slot, stretch)
             intended = level(bit, slot) if selected else state
             first, second = during.get((cell, slot), (0.8 * intended * VDD,) * 2)
@@ -86,6 +91,14 @@ def run_waves(during=None, finals=None, stretch=1.0, wrong_order=False, early_fl
     return result
 
 
+def gen_waves(t1=T1, t2=T2):
+    """wlgen's own write in the first transient, ending once its word line is down."""
+    time = np.linspace(0, GEN_RISE + t1 + t2 + 1e-9, 2001)
+    wlg = pulse(time, GEN_RISE, GEN_RISE + t1 + t2, 0, VDD)
+    wlrbg = VDD - pulse(time, GEN_RISE + 0.3e-9, GEN_RISE + t1, 0, VDD)
+    return {"time": time, "v(wlg)": wlg, "v(wlrbg)": wlrbg}
+
+
 def write_wrdata(path, columns):
     names = list(columns)
     table = np.column_stack([columns[name] for name in names])
@@ -94,13 +107,26 @@ def write_wrdata(path, columns):
         np.savetxt(handle, table, fmt="%.10e")
 
 
-def timing_text(t1=T1, t2=T2):
-    return f"t1 = {t1:.10e}\nt2 = {t2:.10e}\nslot = {SLOT:.10e}\nfirst = {FIRST:.10e}\nwindow = {WINDOW:.10e}\n"
+def timing_text(t1=T1, t2=T2, starts=STARTS):
+    lines = [f"t1 = {t1:.10e}", f"t2 = {t2:.10e}"]
+    lines += [f"start{index + 1} = {start:.10e}" for index, start in enumerate(starts[:-1])]
+    lines.append(f"finish = {starts[-1]:.10e}")
+    return "\n".join(lines) + "\n"
 
 
 def run_folder(folder, **options):
+    write_wrdata(folder / "cell_write_gen.txt", gen_waves())
     write_wrdata(folder / "cell_write.txt", run_waves(**options))
     (folder / "cell_write_timing.txt").write_text(timing_text())
+
+
+def judge_slot(waves, slot):
+    phase1, phase2 = SCHEDULE[slot]
+    return cell_write.judge(waves, VDD, T1, T2, STARTS[slot], STARTS[slot + 1], phase1, phase2, slot)
+
+
+def margins_of(waves, slot):
+    return {cell: margin for cell, _, _, margin in judge_slot(waves, slot)}
 
 
 def test_clean_run_has_no_failures_and_margins_from_the_write(tmp_path):
@@ -116,43 +142,44 @@ def test_clean_run_has_no_failures_and_margins_from_the_write(tmp_path):
     assert results["t2_ns"] == pytest.approx(2.0, abs=0.002)
 
 
+def test_t1_and_t2_come_from_wlgen_row():
+    t1, t2 = cell_write.measure_t1_t2(gen_waves(3e-9, 1.5e-9), VDD)
+    assert t1 == pytest.approx(3e-9, abs=2e-12)
+    assert t2 == pytest.approx(1.5e-9, abs=2e-12)
+
+
 def test_margin_of_a_zero_is_taken_at_the_end_of_phase_1():
-    # cell 0 writes 0 in slot 1 and cell 4 writes 1; each is well on its way in one phase only
-    waves = run_waves(during={(0, 0): (-0.2, -0.7), (4, 0): (0.2, 0.7)})
-    phase1, phase2 = SCHEDULE[0]
-    margins = {cell: margin for cell, _, _, margin in cell_write.judge(waves, VDD, T1, T2, FIRST, SLOT, phase1, phase2, 0)}
+    # cell 0 writes 0 in the stretched write and cell 4 writes 1; each is well on its way in one phase only
+    margins = margins_of(run_waves(during={(0, 0): (-0.2, -0.7), (4, 0): (0.2, 0.7)}), 0)
     assert margins[0] == pytest.approx(0.2, abs=1e-3)
     assert margins[4] == pytest.approx(0.7, abs=1e-3)
 
 
 def test_margin_of_a_one_is_taken_at_the_end_of_phase_2():
-    waves = run_waves(during={(0, 0): (-0.7, -0.2), (4, 0): (0.7, 0.2)})
-    phase1, phase2 = SCHEDULE[0]
-    margins = {cell: margin for cell, _, _, margin in cell_write.judge(waves, VDD, T1, T2, FIRST, SLOT, phase1, phase2, 0)}
+    margins = margins_of(run_waves(during={(0, 0): (-0.7, -0.2), (4, 0): (0.7, 0.2)}), 0)
     assert margins[0] == pytest.approx(0.7, abs=1e-3)
     assert margins[4] == pytest.approx(0.2, abs=1e-3)
 
 
 def test_margin_sign_follows_written_data():
-    # cell 4 writes 1 in slot 1: Q - Qb of +0.3 V while writing is a margin of +0.3 V, -0.3 V a negative one
-    phase1, phase2 = SCHEDULE[0]
-    good = cell_write.judge(run_waves(during={(4, 0): (0.3, 0.3)}), VDD, T1, T2, FIRST, SLOT, phase1, phase2, 0)
-    bad = cell_write.judge(run_waves(during={(4, 0): (-0.3, -0.3)}, finals={(4, 0): -0.7}), VDD, T1, T2, FIRST, SLOT,
-                           phase1, phase2, 0)
+    # cell 4 writes 1 in the stretched write: Q - Qb of +0.3 V is a margin of +0.3 V, -0.3 V a negative one
+    good = judge_slot(run_waves(during={(4, 0): (0.3, 0.3)}), 0)
+    bad = judge_slot(run_waves(during={(4, 0): (-0.3, -0.3)}, finals={(4, 0): -0.7}), 0)
     assert good[4][2:] == (False, pytest.approx(0.3, abs=1e-3))
     assert bad[4][2:] == (True, pytest.approx(-0.3, abs=1e-3))
 
 
 def test_late_but_settled_write_passes_with_a_negative_margin(tmp_path):
-    run_folder(tmp_path, during={(8, 1): (0.4, -0.1)})
+    # cell 8 writes 1 in the write with phase 1 at 0.6 T1 and is still on the wrong side when WL falls
+    run_folder(tmp_path, during={(8, 1): (-0.4, -0.1)})
     results = cell_write.figures(tmp_path, VDD)
     assert results["write_fails"] == 0
     assert results["write_margin_mv"] == pytest.approx(-100, abs=1)
 
 
-def test_half_selected_flip_is_counted_once_against_the_data_it_held(tmp_path):
-    # cell 6 stores 0 (bit 1, select 2) and is a 1 after the first slot of the long phase 1
-    run_folder(tmp_path, during={(6, 2): (-0.3, 0.1)}, finals={(6, 2): 0.7})
+def test_half_selected_flip_is_counted_in_the_stretched_write_only(tmp_path):
+    # cell 6 stores 1 (bit 1, select 2) and is a 0 after the write with phase 1 at 1.5 T1
+    run_folder(tmp_path, during={(6, 0): (0.3, -0.1)}, finals={(6, 0): -0.7})
     results = cell_write.figures(tmp_path, VDD)
     assert results["halfselect_flips"] == 1
     assert results["halfselect_margin_mv"] == pytest.approx(-100, abs=1)
@@ -160,31 +187,38 @@ def test_half_selected_flip_is_counted_once_against_the_data_it_held(tmp_path):
     assert results["write_fails"] == 0
 
 
+def test_half_selected_flip_in_the_short_write_has_its_own_figure(tmp_path):
+    # cell 2 stores 0 (bit 0, select 2) and flips in the write with phase 1 at 0.6 T1
+    run_folder(tmp_path, during={(2, 1): (-0.2, 0.2)}, finals={(2, 1): 0.7})
+    results = cell_write.figures(tmp_path, VDD)
+    assert results["halfselect_flips_short"] == 1
+    assert results["halfselect_short_margin_mv"] == pytest.approx(-200, abs=1)
+    assert results["halfselect_flips"] == 0
+
+
 def test_half_selected_margin_is_the_lesser_phase_end():
-    # cell 1 stores 0 and cell 2 stores 1
-    waves = run_waves(during={(1, 0): (-0.25, -0.6), (2, 0): (0.6, 0.35)})
-    phase1, phase2 = SCHEDULE[0]
-    margins = {cell: margin for cell, _, _, margin in cell_write.judge(waves, VDD, T1, T2, FIRST, SLOT, phase1, phase2, 0)}
+    # cell 1 stores 1 and cell 2 stores 0
+    margins = margins_of(run_waves(during={(1, 0): (0.25, 0.6), (2, 0): (-0.6, -0.35)}), 0)
     assert margins[1] == pytest.approx(0.25, abs=1e-3)
     assert margins[2] == pytest.approx(0.35, abs=1e-3)
 
 
 @pytest.mark.parametrize("order", [(-0.2, -0.5), (-0.5, -0.2)])
 def test_least_margin_in_both_orders(tmp_path, order):
-    # cell 0 writes 0 in slot 1, cell 8 writes 1 in slot 2; both fail
+    # cell 0 writes 1 and cell 4 writes 0 in the write with phase 1 at 0.6 T1, and both fail
     run_folder(
         tmp_path,
-        during={(0, 0): (-order[0], -order[0]), (8, 1): (order[1], order[1])},
-        finals={(0, 0): 0.7, (8, 1): -0.7},
+        during={(0, 1): (order[0], order[0]), (4, 1): (-order[1], -order[1])},
+        finals={(0, 1): -0.7, (4, 1): 0.7},
     )
     results = cell_write.figures(tmp_path, VDD)
     assert results["write_margin_mv"] == pytest.approx(-500, abs=1)
-    assert results["write_fails"] >= 2
+    assert results["write_fails"] == 2
 
 
 def test_t2_failures_land_in_their_own_figure(tmp_path):
-    # cell 12 writes 0 in slot 5 and keeps its 1
-    run_folder(tmp_path, during={(12, 5): (0.3, 0.3)}, finals={(12, 5): 0.7})
+    # cell 12 writes 1 in the third write and keeps its 0
+    run_folder(tmp_path, during={(12, 2): (-0.3, -0.3)}, finals={(12, 2): -0.7})
     results = cell_write.figures(tmp_path, VDD)
     assert results["write_fails_short_t2"] == 1
     assert results["write_short_t2_margin_mv"] == pytest.approx(-300, abs=1)
@@ -192,43 +226,57 @@ def test_t2_failures_land_in_their_own_figure(tmp_path):
 
 
 def test_write_after_a_failed_one_counts_as_failed(tmp_path):
-    # cell 4 fails to write 1 in slot 5, so slot 6 finds it already holding the 0 it is given
-    run_folder(tmp_path, during={(4, 4): (-0.3, -0.3)}, finals={(4, 4): -0.7})
+    # cell 4 fails to write 1 in the stretched write, so the next write finds it holding the 0 it
+    # is given
+    run_folder(tmp_path, during={(4, 0): (-0.3, -0.3)}, finals={(4, 0): -0.7})
     results = cell_write.figures(tmp_path, VDD)
-    assert results["write_fails_short_t2"] == 2
-    assert results["write_short_t2_margin_mv"] == pytest.approx(-300, abs=1)
+    assert results["write_fails"] == 1
+    assert results["write_fails_short_t2"] == 0
 
 
-def test_half_selected_cell_changed_before_judging_is_refused(tmp_path):
+def test_cell_changed_before_judging_is_refused(tmp_path):
     run_folder(tmp_path, early_flip=5)
     with pytest.raises(WaveError, match="cell 5"):
         cell_write.figures(tmp_path, VDD)
 
 
 def test_phase_twice_too_long_is_refused():
-    phase1, phase2 = SCHEDULE[0]
     with pytest.raises(WaveError, match="phase 1"):
-        cell_write.judge(run_waves(stretch=2.0), VDD, T1, T2, FIRST, SLOT, phase1, phase2, 0)
+        judge_slot(run_waves(stretch=(1, 2.0)), 1)
+
+
+def test_phase_a_tenth_short_is_refused():
+    with pytest.raises(WaveError, match="phase 1"):
+        judge_slot(run_waves(stretch=(0, 0.9)), 0)
 
 
 def test_wlrb_before_wl_is_refused():
-    phase1, phase2 = SCHEDULE[0]
     with pytest.raises(WaveError):
-        cell_write.judge(run_waves(wrong_order=True), VDD, T1, T2, FIRST, SLOT, phase1, phase2, 0)
+        judge_slot(run_waves(wrong_order=True), 0)
 
 
 def test_missing_word_line_edge_is_refused(tmp_path):
+    run_folder(tmp_path)
     waves = run_waves()
-    waves["v(wl0)"] = np.where(waves["time"] > FIRST + 3 * SLOT, 0.0, waves["v(wl0)"])
+    waves["v(wl0)"] = np.where(waves["time"] > STARTS[2], 0.0, waves["v(wl0)"])
     write_wrdata(tmp_path / "cell_write.txt", waves)
-    (tmp_path / "cell_write_timing.txt").write_text(timing_text())
     with pytest.raises(WaveError, match="v\\(wl0\\)"):
         cell_write.figures(tmp_path, VDD)
 
 
-def test_missing_file_fails(tmp_path):
+def test_missing_wlgen_row_edge_is_refused(tmp_path):
     run_folder(tmp_path)
-    (tmp_path / "cell_write.txt").unlink()
+    waves = gen_waves()
+    waves["v(wlrbg)"] = np.full_like(waves["time"], VDD)
+    write_wrdata(tmp_path / "cell_write_gen.txt", waves)
+    with pytest.raises(WaveError, match="wlrbg"):
+        cell_write.figures(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("name", ["cell_write.txt", "cell_write_gen.txt", "cell_write_timing.txt"])
+def test_missing_file_fails(tmp_path, name):
+    run_folder(tmp_path)
+    (tmp_path / name).unlink()
     with pytest.raises(WaveError):
         cell_write.figures(tmp_path, VDD)
 
@@ -240,11 +288,19 @@ def test_garbled_timing_fails(tmp_path):
         cell_write.figures(tmp_path, VDD)
 
 
-def test_timing_without_judged_start_fails(tmp_path):
+def test_timing_without_a_judged_start_fails(tmp_path):
     run_folder(tmp_path)
-    text = "".join(line + "\n" for line in timing_text().splitlines() if not line.startswith("first"))
+    text = "".join(line + "\n" for line in timing_text().splitlines() if not line.startswith("start2"))
     (tmp_path / "cell_write_timing.txt").write_text(text)
-    with pytest.raises(WaveError, match="first"):
+    with pytest.raises(WaveError, match="start2"):
+        cell_write.figures(tmp_path, VDD)
+
+
+def test_judged_writes_out_of_order_fail(tmp_path):
+    run_folder(tmp_path)
+    swapped = [STARTS[0], STARTS[2], STARTS[1], STARTS[3]]
+    (tmp_path / "cell_write_timing.txt").write_text(timing_text(starts=swapped))
+    with pytest.raises(WaveError, match="order"):
         cell_write.figures(tmp_path, VDD)
 
 

@@ -177,6 +177,9 @@ rd3 odd_in d3 500
 
 .control
 save v(vdd) v(wlg) v(wlrbg) v(gwp1g) v(wl0) v(wlrb0) v(wp1g) v(d0) v(d1) v(d2) v(d3)
++ v(bl0) v(blb0) v(bl1) v(blb1) v(bl2) v(blb2) v(bl3) v(blb3) v(bl4) v(blb4) v(bl5) v(blb5)
++ v(bl6) v(blb6) v(bl7) v(blb7) v(bl8) v(blb8) v(bl9) v(blb9) v(bl10) v(blb10) v(bl11) v(blb11)
++ v(bl12) v(blb12) v(bl13) v(blb13) v(bl14) v(blb14) v(bl15) v(blb15)
 + v(xc0.q) v(xc0.qb) v(xc1.q) v(xc1.qb) v(xc2.q) v(xc2.qb) v(xc3.q) v(xc3.qb) v(xc4.q) v(xc4.qb)
 + v(xc5.q) v(xc5.qb) v(xc6.q) v(xc6.qb) v(xc7.q) v(xc7.qb) v(xc8.q) v(xc8.qb) v(xc9.q) v(xc9.qb)
 + v(xc10.q) v(xc10.qb) v(xc11.q) v(xc11.qb) v(xc12.q) v(xc12.qb) v(xc13.q) v(xc13.qb)
@@ -187,7 +190,7 @@ set wr_vecnames
 * timing pulses and wlgen's write, until its word line is down
 * The first lines repeat edge from the .param line.
 let edge = 0.2n
-stop when time > 5n when v(wlg) < 0.02
+stop when time > 7n when v(wlg) < 0.02
 tran 1n 40n 0 0.05n
 let supply = v(vdd)[0]
 let half = supply / 2
@@ -224,10 +227,14 @@ let start3 = 0
 
 * Judged writes: phase 1 at 1.5 T1, then at 0.6 T1, then phase 2 at 0.6 T2. Each flips every
 * selected cell. WL rises 1.5 ns into a write, and precharge, write mux and driver follow WL down
-* 1.5 ns later, with the next write's data. The run pauses after the first write, whose long phase 1
+* 1.5 ns later, with the next write's data. Precharge then runs for 5 ns, because 1.2 ns left a
+* half-selected bitline at 0.46 V at ss_cold. The run pauses after the first write, whose long phase 1
 * takes the error of the delays above, and times the other two from the first one's own edges. A
 * PWL altered in a paused run sets no breakpoint until it reaches the next point of its old
 * waveform, so every source has a point at the start of the second write and stays flat until then.
+* The access sources also have a flat point 150 ps before each judged edge of WL and WLRB. The step
+* control went up to 250 ps across those edges at ss_cold, which put their crossings 100 ps out, and
+* the step after a breakpoint starts small.
 compose phase1 values 1.5 0.6 1
 compose phase2 values 1 1 0.6
 set wlpoints = ( 0 0 )
@@ -257,11 +264,15 @@ while index < 3
   let oddlevel = supply - evenlevel
   set wlpoints = ( $wlpoints $&wlon 0 $&wlon1 $&supply $&wloff $&supply $&wloff1 0 )
   set p1points = ( $p1points $&wlon 0 $&wlon1 $&supply $&p1off $&supply $&p1off1 0 )
-  set accesspoints = ( $accesspoints $&on0 0 $&on1 $&supply $&done $&supply $&done1 0 )
+  let wlnear = wlat - 0.15n
+  let rbnear = rbat - 0.15n
+  let fallnear = fallat - 0.15n
+  set accesspoints = ( $accesspoints $&on0 0 $&on1 $&supply $&wlnear $&supply $&rbnear $&supply )
+  set accesspoints = ( $accesspoints $&fallnear $&supply $&done $&supply $&done1 0 )
   set evenpoints = ( $evenpoints $&done $&oddlevel $&done1 $&evenlevel )
   set oddpoints = ( $oddpoints $&done $&evenlevel $&done1 $&oddlevel )
   let starts[index] = begin
-  let begin = done + 1n
+  let begin = done + 5n
   if index = 0
     set wlpoints = ( $wlpoints $&begin 0 )
     set p1points = ( $p1points $&begin 0 )
@@ -303,6 +314,9 @@ stop when time > $&finish
 resume
 
 wrdata cell_write.txt v(wl0) v(wlrb0) v(d0) v(d1) v(d2) v(d3)
++ v(bl0) v(blb0) v(bl1) v(blb1) v(bl2) v(blb2) v(bl3) v(blb3) v(bl4) v(blb4) v(bl5) v(blb5)
++ v(bl6) v(blb6) v(bl7) v(blb7) v(bl8) v(blb8) v(bl9) v(blb9) v(bl10) v(blb10) v(bl11) v(blb11)
++ v(bl12) v(blb12) v(bl13) v(blb13) v(bl14) v(blb14) v(bl15) v(blb15)
 + v(xc0.q) v(xc0.qb) v(xc1.q) v(xc1.qb) v(xc2.q) v(xc2.qb) v(xc3.q) v(xc3.qb) v(xc4.q) v(xc4.qb)
 + v(xc5.q) v(xc5.qb) v(xc6.q) v(xc6.qb) v(xc7.q) v(xc7.qb) v(xc8.q) v(xc8.qb) v(xc9.q) v(xc9.qb)
 + v(xc10.q) v(xc10.qb) v(xc11.q) v(xc11.qb) v(xc12.q) v(xc12.qb) v(xc13.q) v(xc13.qb)

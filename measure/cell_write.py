@@ -20,6 +20,11 @@ SELECTS = 4
 SETTLE = 0.5e-9
 QUIET = 1.5e-9
 
+# Every bitline must be back within this of VDD when a judged write takes the precharge off, this
+# long after the write's start.
+PRECHARGED = 0.02
+ACCESS = 0.2e-9
+
 # judged writes in run order: condition, phase 1 in T1, phase 2 in T2
 SLOTS = [
     ("p1long", 1.5, 1.0),
@@ -90,9 +95,19 @@ def check_held(waves, first):
             raise WaveError(f"cell {cell} changed before the judged writes")
 
 
+def check_precharged(waves, vdd, start, index):
+    time = waves["time"]
+    for column in range(CELLS):
+        for line in (f"v(bl{column})", f"v(blb{column})"):
+            level = value_at(time, waves[line], start + ACCESS)
+            if level < vdd - PRECHARGED:
+                raise WaveError(f"{line} at {level:.3f} V when write {index + 1} began, not precharged")
+
+
 def judge(waves, vdd, t1, t2, start, stop, phase1, phase2, index):
     """(cell, selected, failed, margin in volts or None) for every cell in one judged write."""
     time = waves["time"]
+    check_precharged(waves, vdd, start, index)
     wl_rise, wlrb_rise, wl_fall = phases(waves, vdd, start, stop)
     check_phase(wlrb_rise - wl_rise, phase1 * t1, f"phase 1 of write {index + 1}")
     check_phase(wl_fall - wlrb_rise, phase2 * t2, f"phase 2 of write {index + 1}")

@@ -44,9 +44,10 @@ def slot_edges(slot, stretch=None):
     return rise, p1_end, p1_end + phase2 * T2
 
 
-def run_waves(during=None, finals=None, stretch=None, wrong_order=False, early_flip=None):
+def run_waves(during=None, finals=None, stretch=None, wrong_order=False, early_flip=None, sagging=None):
     """The whole run. during[(cell, slot)] is Q - Qb in phases 1 and 2, finals[(cell, slot)] after WL falls,
-    stretch (slot, factor) scales phase 1 of one write."""
+    stretch (slot, factor) scales phase 1 of one write, sagging (line, slot) leaves a bitline at half VDD
+    from the write before until that one's access."""
     during = during or {}
     finals = finals or {}
     time = np.linspace(0, STARTS[-1], 20001)
@@ -66,6 +67,13 @@ def run_waves(during=None, finals=None, stretch=None, wrong_order=False, early_f
     result = {"time": time, "v(wl0)": wl, "v(wlrb0)": wlrb}
     for bit in range(4):
         result[f"v(d{bit})"] = data[bit]
+    for column in range(16):
+        for line in (f"v(bl{column})", f"v(blb{column})"):
+            result[line] = np.full_like(time, VDD)
+    if sagging:
+        line, slot = sagging
+        low = (time > STARTS[slot] - 2e-9) & (time < STARTS[slot] + 0.5e-9)
+        result[line] = np.where(low, VDD / 2, result[line])
     for cell in range(16):
         bit, select = divmod(cell, 4)
         selected = select == 0
@@ -248,6 +256,18 @@ def test_phase_twice_too_long_is_refused():
 def test_phase_a_tenth_short_is_refused():
     with pytest.raises(WaveError, match="phase 1"):
         judge_slot(run_waves(stretch=(0, 0.9)), 0)
+
+
+def test_bitline_left_low_before_a_write_is_refused():
+    with pytest.raises(WaveError, match="blb6"):
+        judge_slot(run_waves(sagging=("v(blb6)", 2)), 2)
+
+
+def test_bitline_low_only_inside_a_write_is_accepted():
+    waves = run_waves()
+    rise, _, fall = slot_edges(1)
+    waves["v(bl5)"] = np.where((waves["time"] > rise) & (waves["time"] < fall), 0.0, waves["v(bl5)"])
+    assert len(judge_slot(waves, 1)) == 16
 
 
 def test_wlrb_before_wl_is_refused():

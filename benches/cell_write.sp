@@ -9,8 +9,11 @@ crossvt7 cell_write bench: one row written with phase 1 at 60% and 150% of T1 an
 
 * Two transients. In the first, wlgen makes a write through a row of its own, which gives T1 and T2,
 * while pulses from the bench sources time the judged row. Its steps are held to 50 ps, because with
-* the default step control T2 came out 6% long at tt (2% with 0.1 ns, 0.6% with 50 ps). The second starts again
-* from the operating point and makes the three judged writes on the judged row, with wlgen at rest.
+* the default step control T2 came out 6% long at tt (2% with 0.1 ns, 0.6% with 50 ps). The second
+* starts again from the operating point and makes the three judged writes, with wlgen at rest. Its
+* steps are held to 0.1 ns. With the default step control a step of 0.16 to 0.26 ns across a
+* selected cell's flip failed Newton in 2 of 1,000 runs, and ngspice then restarts every smaller step
+* from the failed iterate, so the run stopped with a time step too small.
 .param start=0.2n edge=0.2n
 
 * Plain Newton never converges on this netlist, so the operating point starts with gmin stepping.
@@ -49,7 +52,7 @@ xpml vss wlrb vss vss sg13_lv_nmos w=3.6u l=0.13u
 
 * wlgen's write
 * wlgen drives a predecoder and a row of its own, as it drives rowdec in the macro, with nothing
-* between. aclk stays high after the write, so wlgen rests with WLEN and WP1 low.
+* between. aclk stays high after the write, and low through the second transient.
 xgen aclk wr 0 genwlen genwp1 sae done vdd vdd 0 wlgen
 xwsae sae 0 cparasitic c=10f
 xpreg 0 0 0 0 genwlen genwp1 0 gpl0 gpl1 gpl2 gpl3 gph0 gph1 gph2 gph3 gwp1g vdd vdd 0 predecode
@@ -232,9 +235,6 @@ let start3 = 0
 * takes the error of the delays above, and times the other two from the first one's own edges. A
 * PWL altered in a paused run sets no breakpoint until it reaches the next point of its old
 * waveform, so every source has a point at the start of the second write and stays flat until then.
-* The access sources also have a flat point 150 ps before each judged edge of WL and WLRB. The step
-* control went up to 250 ps across those edges at ss_cold, which put their crossings 100 ps out, and
-* the step after a breakpoint starts small.
 compose phase1 values 1.5 0.6 1
 compose phase2 values 1 1 0.6
 set wlpoints = ( 0 0 )
@@ -264,11 +264,7 @@ while index < 3
   let oddlevel = supply - evenlevel
   set wlpoints = ( $wlpoints $&wlon 0 $&wlon1 $&supply $&wloff $&supply $&wloff1 0 )
   set p1points = ( $p1points $&wlon 0 $&wlon1 $&supply $&p1off $&supply $&p1off1 0 )
-  let wlnear = wlat - 0.15n
-  let rbnear = rbat - 0.15n
-  let fallnear = fallat - 0.15n
-  set accesspoints = ( $accesspoints $&on0 0 $&on1 $&supply $&wlnear $&supply $&rbnear $&supply )
-  set accesspoints = ( $accesspoints $&fallnear $&supply $&done $&supply $&done1 0 )
+  set accesspoints = ( $accesspoints $&on0 0 $&on1 $&supply $&done $&supply $&done1 0 )
   set evenpoints = ( $evenpoints $&done $&oddlevel $&done1 $&evenlevel )
   set oddpoints = ( $oddpoints $&done $&evenlevel $&done1 $&oddlevel )
   let starts[index] = begin
@@ -289,7 +285,7 @@ while index < 3
     let pause = done1 + 0.3n
     delete all
     stop when time > $&pause
-    tran 1n 400n 0 2n
+    tran 1n 400n 0 0.1n
     meas tran firstrise when v(wl0)=$&half rise=1 td=$&on0
     meas tran firstrbrise when v(wlrb0)=$&half rise=1 td=$&wlat
     meas tran firstfall when v(wl0)=$&half fall=1 td=$&wlat

@@ -61,11 +61,10 @@ xsae saen sae vddp vdd vss inv wn=1.5u wp=3u
 xwp1 p1end wrb wlenb wp1 vddp vdd vss nor3 wn=0.3u wp=0.9u
 
 * Phase chains, entered only in a write. N1 = 5 delay stages from c0 to p1end and N2 = 8 from p1end
-* to p2end. N1 was set on one nominal column with the present cell, where a write of 0 flipped by
-* 0.27 T1 at the worst corner (ss_cold and sf_cold). N2 was set in the cell_write bench at 0.75 V,
-* where the selected cell's Q and Qb cross 0.45, 0.61 and 0.77 ns after WLRB rises at tt, sf_cold
-* and ss_cold (0.20 to 0.28 T2). A phase 2 cut to 0.6 T2 is still about twice that nominal time,
-* which leaves room for mismatch.
+* to p2end. In cell_write at 0.75 V (the design's write path, 200 samples a corner) a write of 0
+* crosses a median 0.08 to 0.12 T1 after WL rises, and a write of 1 a median 0.18 to 0.27 T2 after
+* WLRB rises, with T2 from 2.0 ns (ff_hot) to 5.2 ns (ss_cold). The tails are at sf_cold, where a
+* write of 1 took up to 0.76 T2, so three of 200 samples fail with phase 2 cut to 0.6 T2.
 * Keep N1 odd and N2 even for polarity, or change ld for finer steps.
 xc0 trip wr c0 vddp vdd vss nand2
 xp11 c0 p11 vddp vdd vss dly

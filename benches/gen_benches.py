@@ -3,8 +3,13 @@
 
 The decks and the schedules (NAME_schedule.json) are committed beside this script and are not
 edited by hand. measure/macro.py and measure/powerdown.py read the schedules to judge a run.
+The decks start their operating point from idle_state.txt, which is taken from the operating point
+of the macro deck at tt: `gen_benches.py --idle NODES VDD` with the file that ngspice's wrnodev
+wrote there.
 """
 import json
+import re
+import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -187,20 +192,39 @@ TITLES = {"macro": "crossvt7 macro bench: diagonal pattern, inverse, power-down 
           "powerdown": "crossvt7 power-down bench: entry, collapse, dwell with inputs high, wake"}
 
 
-MARK_SPACING = 0.5e-9
-MARK_WINDOWS = ((-0.5e-9, PERIOD / 2 + 6e-9),)
+IDLE_STATE = HERE / "idle_state.txt"
+CELL_NODE = re.compile(r"^xmac\.xarray\..*\.xc\d+\.")
 
 
-def step_marks(schedule):
-    """PWL points of the step-mark source: a corner every 0.5 ns in each window after an edge."""
-    points = []
-    for cycle in schedule["cycles"]:
-        for start, stop in MARK_WINDOWS:
-            count = int(round((stop - start) / MARK_SPACING))
-            for index in range(count + 1):
-                when = cycle["edge"] + start + index * MARK_SPACING
-                points.append(f"{when * 1e9:.3f}n {index % 2}m")
-    return " ".join(points)
+def read_idle_state(path=IDLE_STATE):
+    """Node voltages of the idle macro as fractions of VDD, by node."""
+    state = {}
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            node, fraction = line.split()
+            state[node] = float(fraction)
+            if not -0.5 <= state[node] <= 1.5:
+                raise ValueError(f"{path}: {node} at {fraction} of VDD")
+    if not state:
+        raise ValueError(f"{path}: no node")
+    return state
+
+
+def capture_idle_state(nodes_file, vdd, path=IDLE_STATE):
+    """Turn an ngspice wrnodev file of the idle operating point into idle_state.txt."""
+    pattern = re.compile(r"^\.ic v\(([^)]+)\) = (\S+)$")
+    lines = [f"# idle operating point of the macro deck as a fraction of VDD (wrnodev at {vdd} V)"]
+    for line in Path(nodes_file).read_text().splitlines():
+        match = pattern.match(line.strip())
+        if not match:
+            continue
+        node, value = match.group(1), float(match.group(2))
+        if not node.startswith("xmac.") or CELL_NODE.match(node):
+            continue
+        lines.append(f"{node} {value / vdd:.4f}")
+    if len(lines) == 1:
+        raise ValueError(f"{nodes_file}: no node voltage of the macro")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def deck(schedule):
@@ -211,8 +235,15 @@ def deck(schedule):
              ".include $ROOT/spice/crossvt7.sp",
              ".include $ROOT/spice/gates.sp",
              "",
-             "* Plain Newton never finds this operating point, so it goes straight to gmin stepping.",
-             ".option klu noopiter",
+             ".option klu",
+             "",
+             "* Step control. With the default charge tolerance of 10 fC, ten times what a minimum gate moves,",
+             "* the truncation error let steps of 0.3 to 1 ns cross a chain of switching gates. The PSP devices",
+             "* have no Newton limiting, so the iterates then ran off by volts, reached NaN within ngspice's",
+             "* 100 iterations, and every retry at a shorter step started from that NaN. At 1 fC the steps",
+             "* stay short while the periphery switches; 2 fC still stopped at ss_cold. A node tolerance of",
+             "* 10 uV saves the last Newton iteration on nodes that sit at 0 V.",
+             ".option chgtol=1e-15 vntol=1e-5",
              "",
              "vvdd vdd 0 {vdd}",
              "",
@@ -222,18 +253,14 @@ def deck(schedule):
              "* pins through a source impedance with real edges"]
     for pin in stimulus(schedule):
         lines.append(pin.card())
-    lines += ["", "* step marks",
-              "* With long steps across the switching after a clock edge the kit's PSP devices took up",
-              "* to 14 Newton iterations a point and stopped with a time step too small. This source",
-              "* drives nothing but its resistor. Its corners every 0.5 ns from each rising edge to 6 ns",
-              "* after the falling one keep the steps short while the periphery switches, at the slowest",
-              "* corner too, and leave the idle rest of the cycle to the normal step control."]
-    lines.append(Pin.wrap(f"vmarks marks 0 pwl({step_marks(schedule)})"))
-    lines.append("rmarks marks 0 1meg")
     lines += ["", "* Q loads: a register input and its wire"]
     for bit in range(4):
         lines.append(f"xqload{bit} q{bit} qload{bit} vdd vdd 0 inv")
         lines.append(f"xqwire{bit} q{bit} 0 cparasitic c=5f")
+    lines += ["", "* idle state as the operating point's start, so that plain Newton converges in a few steps",
+              "* (gmin stepping from scratch took about a minute)"]
+    for node, fraction in read_idle_state().items():
+        lines.append(f".nodeset v({node})={{vdd*{fraction}}}")
     lines += ["", "* preload: every word holds the complement of what is first written to it"]
     for word, bit in cells:
         value = (schedule["preload"][word] >> bit) & 1
@@ -263,7 +290,10 @@ def deck(schedule):
     return "\n".join(lines) + "\n"
 
 
-def main():
+def main(argv):
+    if len(argv) == 4 and argv[1] == "--idle":
+        capture_idle_state(argv[2], float(argv[3]))
+        return
     for schedule in (build_schedule(), build_powerdown_schedule()):
         prefix = schedule["prefix"]
         (HERE / f"{prefix}_schedule.json").write_text(json.dumps(schedule, indent=1) + "\n")
@@ -271,4 +301,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)

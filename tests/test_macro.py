@@ -1,3 +1,6 @@
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -167,3 +170,43 @@ def test_q_may_fall_once_where_iso_rises_and_must_stay_low():
     assert judge(sched, waves_for(sched, late, pulses), good_cells(), VDD)["counts"]["iso_q"] == 1
     bounce = {0: [(117e-9, VDD), (161.5e-9, 0.0), (170e-9, VDD), (175e-9, 0.0)]}
     assert judge(sched, waves_for(sched, bounce, pulses), good_cells(), VDD)["counts"]["q_glitch"] == 1
+
+
+def load_generator():
+    path = Path(__file__).resolve().parent.parent / "benches" / "gen_benches.py"
+    spec = importlib.util.spec_from_file_location("gen_benches", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_idle_state_capture(tmp_path):
+    generator = load_generator()
+    nodes = tmp_path / "nodes.txt"
+    nodes.write_text("* Intermediate Transient Solution\n.ic v(vdd) = 0.8\n"
+                     ".ic v(xmac.xctrl.ck) = 0.8\n.ic v(xmac.xctrl.xfa0.xfm.n2) = 8.0\n"
+                     ".ic v(xmac.xarray.xleg1.xc3.q) = 0.8\n.ic v(xmac.vddp) = 0.4\n")
+    state_file = tmp_path / "idle.txt"
+    generator.capture_idle_state(nodes, 0.8, state_file)
+    with pytest.raises(ValueError):
+        generator.read_idle_state(state_file)
+    nodes.write_text(".ic v(vdd) = 0.8\n.ic v(xmac.xctrl.ck) = 0.8\n.ic v(xmac.vddp) = 0.4\n"
+                     ".ic v(xmac.xarray.xleg1.xc3.q) = 0.8\n")
+    generator.capture_idle_state(nodes, 0.8, state_file)
+    assert generator.read_idle_state(state_file) == {"xmac.xctrl.ck": 1.0, "xmac.vddp": 0.5}
+    nodes.write_text(".ic v(vdd) = 0.8\n")
+    with pytest.raises(ValueError):
+        generator.capture_idle_state(nodes, 0.8, state_file)
+    state_file.write_text("xmac.xctrl.ck\n")
+    with pytest.raises(ValueError):
+        generator.read_idle_state(state_file)
+
+
+def test_decks_run_on_their_own_step_control():
+    generator = load_generator()
+    for schedule in (generator.build_schedule(), generator.build_powerdown_schedule()):
+        deck = generator.deck(schedule)
+        assert "pwl" in deck and "vmarks" not in deck and "noopiter" not in deck
+        assert ".option chgtol=1e-15" in deck
+        nodesets = [line for line in deck.splitlines() if line.startswith(".nodeset")]
+        assert len(nodesets) == len(generator.read_idle_state())

@@ -54,26 +54,27 @@ xne y en n2 vss sg13_lv_nmos w={wn} l=0.13u
 xna n2 a vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends
 
-* Latches and flops take their inputs through clocked inverters, not transmission gates, so that
-* while ck and ckb overlap an input and its feedback can only pull the same way. With a
-* transmission gate the new data fought the feedback until the slower clock phase arrived (about
-* 0.5 ns at ss_cold), and the whole-macro run lost Newton convergence where that fight ended.
+* transmission gate, on while en is high
+.subckt tgate a y en enb vb vss wn=0.15u wp=0.3u
+xn a en y vss sg13_lv_nmos w={wn} l=0.13u
+xp a enb y vb sg13_lv_pmos w={wp} l=0.13u
+.ends
 
 * latch, transparent while ck is low; q follows d
 .subckt latl d ck q vp vb vss
 xckb ck ckb vp vb vss inv
-xin d ckb ck n1 vp vb vss tinv
+xtg d n1 ckb ck vb vss tgate
 xi1 n1 n2 vp vb vss inv
 xfb n2 ck ckb n1 vp vb vss tinv
-xi2 n1 q vp vb vss inv
+xi2 n2 q vp vb vss inv
 .ends
 
 * rising-edge master-slave flop; ck and ckb come from a clock inverter shared by a group
 .subckt dff d ck ckb q vp vb vss
-xtm d ckb ck m1 vp vb vss tinv
+xtm d m1 ckb ck vb vss tgate
 xim m1 m2 vp vb vss inv
 xfm m2 ck ckb m1 vp vb vss tinv
-xts m2 ck ckb s1 vp vb vss tinv
+xts m2 s1 ck ckb vb vss tgate
 xis s1 q vp vb vss inv
 xfs q ckb ck s1 vp vb vss tinv
 .ends
@@ -82,10 +83,11 @@ xfs q ckb ck s1 vp vb vss tinv
 * reset released while ck is still high cannot pass a stored one to q
 .subckt dffr d ck r q vp vb vss
 xckb ck ckb vp vb vss inv
-xtm d ckb ck m1 vp vb vss tinv
-xim m1 r m2 vp vb vss nor2
+xrb r rb vp vb vss inv
+xtm d m1 ckb ck vb vss tgate
+xim m1 rb m2 vp vb vss nand2
 xfm m2 ck ckb m1 vp vb vss tinv
-xts m2 ck ckb s1 vp vb vss tinv
+xts m2 s1 ck ckb vb vss tgate
 xis s1 r q vp vb vss nor2
 xfs q ckb ck s1 vp vb vss tinv
 .ends

@@ -193,11 +193,13 @@ TITLES = {"macro": "crossvt7 macro bench: diagonal pattern, inverse, power-down 
 
 
 IDLE_STATE = HERE / "idle_state.txt"
+SPICE = HERE.parent / "spice"
 CELL_NODE = re.compile(r"^xmac\.xarray\..*\.xc\d+\.")
 
 
-def read_idle_state(path=IDLE_STATE):
+def read_idle_state(path=None):
     """Node voltages of the idle macro as fractions of VDD, by node."""
+    path = path or IDLE_STATE
     state = {}
     for line in Path(path).read_text().splitlines():
         if line.strip() and not line.startswith("#"):
@@ -210,7 +212,7 @@ def read_idle_state(path=IDLE_STATE):
     return state
 
 
-def capture_idle_state(nodes_file, vdd, path=IDLE_STATE):
+def capture_idle_state(nodes_file, vdd, path=None):
     """Turn an ngspice wrnodev file of the idle operating point into idle_state.txt."""
     pattern = re.compile(r"^\.ic v\(([^)]+)\) = (\S+)$")
     lines = [f"# idle operating point of the macro deck as a fraction of VDD (wrnodev at {vdd} V)"]
@@ -224,7 +226,45 @@ def capture_idle_state(nodes_file, vdd, path=IDLE_STATE):
         lines.append(f"{node} {value / vdd:.4f}")
     if len(lines) == 1:
         raise ValueError(f"{nodes_file}: no node voltage of the macro")
-    Path(path).write_text("\n".join(lines) + "\n")
+    Path(path or IDLE_STATE).write_text("\n".join(lines) + "\n")
+
+
+def spice_lines(path):
+    """Lines of a SPICE file with continuations joined and comments dropped."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def macro_nets(top="crossvt7", prefix="xmac"):
+    """Hierarchical names of the nets inside the top, as ngspice names them, from spice/."""
+    cells = {}
+    for path in SPICE.glob("*.sp"):
+        cell = None
+        for line in spice_lines(path):
+            words = line.lower().split()
+            if words[0] == ".subckt":
+                cell = {"ports": {w for w in words[2:] if "=" not in w}, "instances": []}
+                cells[words[1]] = cell
+            elif words[0] == ".ends":
+                cell = None
+            elif cell is not None and words[0].startswith("x"):
+                nodes = [w for w in words[1:] if "=" not in w]
+                cell["instances"].append((words[0], nodes[:-1], nodes[-1]))
+    nets = set()
+
+    def walk(name, path):
+        for instance, nodes, child in cells[name]["instances"]:
+            nets.update(f"{path}.{node}" for node in nodes if node not in cells[name]["ports"])
+            if child in cells:
+                walk(child, f"{path}.{instance}")
+
+    walk(top, prefix)
+    return nets
 
 
 def deck(schedule):
@@ -259,8 +299,11 @@ def deck(schedule):
         lines.append(f"xqwire{bit} q{bit} 0 cparasitic c=5f")
     lines += ["", "* idle state as the operating point's start, so that plain Newton converges in a few steps",
               "* (gmin stepping from scratch took about a minute)"]
+    # a node set on a net that a block no longer has is a syntax error, so such nodes are left out
+    nets = macro_nets()
     for node, fraction in read_idle_state().items():
-        lines.append(f".nodeset v({node})={{vdd*{fraction}}}")
+        if node in nets:
+            lines.append(f".nodeset v({node})={{vdd*{fraction}}}")
     lines += ["", "* preload: every word holds the complement of what is first written to it"]
     for word, bit in cells:
         value = (schedule["preload"][word] >> bit) & 1

@@ -210,3 +210,16 @@ def test_decks_run_on_their_own_step_control():
         assert ".option chgtol=1e-15" in deck
         nodesets = [line for line in deck.splitlines() if line.startswith(".nodeset")]
         assert len(nodesets) == len(generator.read_idle_state())
+
+
+def test_node_sets_only_on_nets_the_blocks_have(tmp_path, monkeypatch):
+    generator = load_generator()
+    nets = generator.macro_nets()
+    assert {"xmac.vddp", "xmac.xctrl.ck", "xmac.xarray.xcol0.xsa.tail"} <= nets
+    assert "xmac.xctrl.vddp" not in nets
+    state_file = tmp_path / "idle.txt"
+    state_file.write_text("xmac.xctrl.ck 1.0\nxmac.xctrl.gone 0.0\n")
+    monkeypatch.setattr(generator, "IDLE_STATE", state_file)
+    deck = generator.deck(generator.build_powerdown_schedule())
+    assert ".nodeset v(xmac.xctrl.ck)={vdd*1.0}" in deck
+    assert "gone" not in deck

@@ -154,3 +154,66 @@ cells) and 181 and in sf_cold sample 181, where the measured T2 was 1.37 to 1.68
 about 3 ns. Neither cause has been found in this session; both rows stay pending. The next steps
 are to find what shortens T2 in those samples (the phase-2 chain or the word-line fall) and to
 run sample 147 alone with the step history printed.
+
+Short phase 2 in cell_write came from the bench
+-----------------------------------------------
+
+The short T2 behind the three write_t2_short failures (ss_cold samples 29 and 181, sf_cold sample
+181) was the old bench's own doing. It reached rowdec through transmission gates that loaded
+wlgen's WP1 NOR3, so WP1's edges took several nanoseconds and WLRB rose late. In ss_cold sample 29
+the old bench gave T1 = 9.14 ns and T2 = 1.44 ns, and a scratch copy of the same deck with wlgen
+wired straight to rowdec gave 7.55 ns and 3.24 ns. The new cell_write has no switch on wlgen's
+outputs: wlgen drives a predecoder and a row driver of its own, and the judged row is timed from
+bench sources.
+
+cell_write judged the write with a driver the design does not have
+------------------------------------------------------------------
+
+The old cell_write pulled its data lines down through its own NAND2 with 8 um stacked pull-downs
+(about 4 um effective) and carried copies of the leg's write devices, while the design's write
+driver is a clocked inverter with 2.4 um stacked pull-downs. The bench now instantiates the
+design's ``legperiph`` for every column and ``wrdriver`` for every bit. On the old read path at
+sf_cold (200 samples, 0.75 V) the least write margin went from 564.8 mV with the old bench (180
+samples, sample 181 the least) to -272.2 mV with the new one (sample 187), with the median
+unchanged at 741 mV. The negative figure is a write of 0 that has not flipped when WLRB rises and
+finishes in phase 2, so it is not a failure, but it is well past the architecture's budget of
+0.5 T1 for a write of 0.
+
+Whole-macro runs stopped once a Newton step failed
+--------------------------------------------------
+
+The cause of the "timestep too small" stops in the whole-macro decks was found by logging every
+Newton iteration of the kit's PSP devices in scratch runs at ss_cold with the step-mark source
+removed. A step of 0.79 ns carried the CS and WE latches and the clock gates through a 0.7 V swing
+and passed the truncation check, and on the next step (0.95 ns) the first iterate put csact at 3.7 V
+and wel at 2.8 V. The iterates then ran to tens of volts and to NaN. The PSP devices have no Newton
+limiting, and ngspice retries a rejected step from the last iterate rather than from the last
+accepted point, so every retry down to 2.5e-21 s started from NaN. The node that ngspice names is
+only the first in equation order; after the stop ``where`` finds no unconverged node and every node
+is NaN.
+
+The steps were that long because the default charge tolerance of 10 fC is about ten times the charge
+that a minimum gate moves, so the truncation error never saw the periphery switch. The decks now set
+``chgtol=5e-16`` (and ``vntol=1e-5``, which saves the last Newton iteration on nodes at 0 V), and the
+step-mark source is gone. At ss_cold a charge tolerance of 4e-15 stopped at 36.1 ns, 2e-15 at 161.7
+ns, 1e-15 at 587.1 ns and 5e-16 ran the whole 3,962 ns. Every stop seen at ss_cold started in ctrl's
+latches and flops about 2 ns after a clock edge, where a transmission-gate input fights the clocked
+feedback while ck and ckb overlap. Latches with clocked-inverter inputs moved the stop later at 1e-15
+but did not remove it, so they were not kept.
+
+Operating point of the whole macro took a minute
+------------------------------------------------
+
+The whole-macro operating point took 565 to 793 Newton iterations through gmin stepping. The decks
+now give node sets of the idle macro (``benches/idle_state.txt``, taken from a tt operating point
+by ``gen_benches.py --idle``), filtered to nets that the blocks still have, and the operating point
+takes 18 to 53 iterations.
+
+Read pair lagged the bitlines
+-----------------------------
+
+Right after the data lines were split, column_read at tt gave 768.8 mV of bitline split but only
+247.3 mV on the read pair at SAE. The 0.3 um read mux turned on in time but drove about 13 fF: 4.7 fF
+of mux drains and wire and 8 fF of sense amplifier behind the open isolation, while the bitline fell
+at about 1 V/ns. The read mux is now 0.6 um. A PMOS read mux also stops passing a bitline that falls
+below about 0.5 V, so a bitline swing beyond about 0.3 V adds energy and no split.

@@ -19,7 +19,9 @@ a source that drives nothing but its resistor, with a PWL corner every 0.5 ns fr
 clock edge to 6 ns after the falling one, which keeps the steps short while the periphery
 switches. Windows of 12.5 ns after the rising edge and 5.5 ns after the falling one were not
 enough: at ss_cold and at 0.7 V the runs stopped 14 to 18 ns after a rising edge, in a write. The kit's MIM capacitor on VDDP (55 mohm in series) was also replaced by an
-NMOS gate capacitor of the same value while this was being chased.
+NMOS gate capacitor of the same value while this was being chased. The step-mark source treated a
+symptom and is gone: the cause and its fix are in "Whole-macro runs stopped once a Newton step
+failed" below.
 
 Operating point of the whole macro took minutes
 -----------------------------------------------
@@ -141,7 +143,9 @@ below ground, kicked there by their gates, which points at such nodes, whose onl
 junction leakage and which cold makes nearly floating. Tried in scratch runs of the same deck at
 ss_cold: itl4=40, gmin=1e-11 and the default solver in place of KLU all stopped at the same
 instant; rshunt=1e12 (1 pS on every node, a few nA in all) ran past it and stopped at 1.61 us, in
-a read. The cause is not removed yet, and the row stays pending with this reason.
+a read. The cause was found later and is the one of "Whole-macro runs stopped once a Newton step
+failed" below: the PSP devices have no Newton limiting, and a long step across ctrl's latches
+failed for good. With the charge tolerance of that note the ss_cold run goes through.
 
 cell_write stops in one sf_cold sample, and a short phase 2 fails in three
 --------------------------------------------------------------------------

@@ -1,10 +1,11 @@
 # crossvt7 benches and tests
+SHELL := /bin/bash
 CONFIG := signoff/crossvt7.toml
 CORNER ?= tt
 BENCHES := macro powerdown column_read sense_offset cell_write
 PYTHON ?= python3
 
-.PHONY: sim test netlists pytest signoff $(BENCHES)
+.PHONY: sim test netlists pytest signoff crossings $(BENCHES)
 
 # macro bench at typical and 0.8 V alone, figures printed
 sim:
@@ -12,6 +13,17 @@ sim:
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# the crossings of the ranges, nominal: process against supply and temperature
+CROSSINGS := ss_cold:0.75:70 ff_hot:0.9:0 sf_cold:0.9:70 fs_hot:0.9:0
+CROSS_BENCHES := cell_write column_read sense_offset
+
+crossings:
+	@for cross in $(CROSSINGS); do IFS=: read corner vdd temp <<< "$$cross"; \
+	  for bench in $(CROSS_BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --at vdd=$$vdd --at temp=$$temp --samples 0 \
+	      --out build/crossings/$$bench-$$corner || exit 1; \
+	  done; done
 
 netlists:
 	$(PYTHON) spice/gen_netlists.py

@@ -150,7 +150,7 @@ def taprow():
         box(cell, "psd", x - 0.28, y - 0.28, x + 0.28, y + 0.28)
         contact(cell, x, y, (0.18, 0.18))
         via1(cell, x, y)
-    box(cell, "activ", VDD_X - 0.25, y - 0.25, VDD_X + 0.25, y + 0.25)
+    box(cell, "activ", VDD_X - 0.2, y - 0.25, VDD_X + 0.2, y + 0.25)
     contact(cell, VDD_X, y, (0.18, 0.18))
     via1(cell, VDD_X, y)
     for x in (BL_X, VSS_LEFT_X, VDD_X, VSS_RIGHT_X, BLB_X):

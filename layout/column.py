@@ -9,7 +9,8 @@ import klayout.db as db
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "metal1": (8, 0),
     "metal1_pin": (8, 2), "metal1_text": (8, 25), "metal2": (10, 0), "metal2_pin": (10, 2),
-    "metal2_text": (10, 25), "psd": (14, 0), "via1": (19, 0), "nwell": (31, 0),
+    "metal2_text": (10, 25), "psd": (14, 0), "via1": (19, 0), "via2": (29, 0), "metal3": (30, 0),
+    "metal3_pin": (30, 2), "metal3_text": (30, 25), "nwell": (31, 0), "via3": (49, 0), "metal4": (50, 0),
 }
 
 layout = db.Layout()
@@ -167,15 +168,196 @@ def array(top, y):
         if row % 8 == 0:
             top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(0, y)))
             y -= TAP_PITCH
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(0, y - frame_top)))
+        origin = y - frame_top
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(0, origin)))
+        label(top, "metal1", f"wl{row}", -0.3, origin + ROW[1])
+        label(top, "metal1", f"wlrb{row}", R2 + 0.9, origin + ROW[3])
         y -= CELL_PITCH
     top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(0, y)))
     return y - TAP_PITCH
 
 
+# Periphery
+# One NMOS row under a channel of Metal3 tracks, one per net, and one PMOS row above it. Each strip
+# is a diffusion with its gates across it, and nodes and gates alternate on a 0.41 um grid, so that
+# every terminal drops straight to its net's track without meeting another: NMOS terminals on Metal2,
+# PMOS terminals on Metal4. Nets in None are stack nodes, left unrouted.
+# Each strip: (w, l, nodes, gates); len(nodes) == len(gates) + 1.
+GRID = 0.41
+N_STRIPS = [
+    # write mux, two fingers a side
+    (1.0, 0.13, ["wdl", "bl", "wdl"], ["wsel", "wsel"]),
+    (1.0, 0.13, ["wdlb", "blb", "wdlb"], ["wsel", "wsel"]),
+    # write driver: inverters, then the clocked pull-downs in two fingers
+    (0.15, 0.13, ["db", "vss", "wenb"], ["d", "wen"]),
+    (1.2, 0.13, ["wdl", "wdl_stack", "vss", "wdl_stack", "wdl"], ["wen", "db", "db", "wen"]),
+    (1.2, 0.13, ["wdlb", "wdlb_stack", "vss", "wdlb_stack", "wdlb"], ["wen", "d", "d", "wen"]),
+    # sense latch, common centroid (A B B A), with dummy gates beside it
+    "dummy",
+    (0.5, 0.4, ["a", "tail", "b", "tail", "a"], ["b", "a", "a", "b"]),
+    "dummy",
+    (0.6, 0.13, ["tail", "vss"], ["sae"]),
+    # output logic
+    (0.15, 0.13, ["saeb", "vss", "abar"], ["sae", "a"]),
+    (0.15, 0.13, ["vss", "bbar"], ["b"]),
+    (0.15, 0.13, ["set", "vss", "set", "vss"], ["saeb", "b", "abar"]),
+    (0.15, 0.13, ["rst", "vss", "rst", "vss"], ["saeb", "a", "bbar"]),
+    (0.15, 0.13, ["out", "vss", "out", "vss"], ["rst", "iso", "outb"]),
+    (0.15, 0.13, ["outb", "vss", "outb"], ["set", "out"]),
+]
+P_STRIPS = [
+    # bitline precharge and equalizer
+    (0.2, 0.13, ["vddp", "bl"], ["preb"]),
+    (0.15, 0.13, ["bl", "blb"], ["preb"]),
+    (0.2, 0.13, ["blb", "vddp"], ["preb"]),
+    # read mux
+    (0.6, 0.13, ["rdl", "bl"], ["rselb"]),
+    (0.6, 0.13, ["blb", "rdlb"], ["rselb"]),
+    # write driver
+    (0.3, 0.13, ["db", "vddp", "wenb"], ["d", "wen"]),
+    (0.6, 0.13, ["vddp", None, "wdl"], ["db", "wenb"]),
+    (0.6, 0.13, ["vddp", None, "wdlb"], ["d", "wenb"]),
+    # read-pair precharge and isolation
+    (0.15, 0.13, ["rdl", "vddp", "rdlb"], ["preb", "preb"]),
+    (0.4, 0.13, ["a", "rdl"], ["sae"]),
+    (0.4, 0.13, ["rdlb", "b"], ["sae"]),
+    (0.3, 0.13, ["a", "vddp", "b"], ["b", "a"]),
+    # output logic
+    (0.3, 0.13, ["saeb", "vddp", "abar"], ["sae", "a"]),
+    (0.3, 0.13, ["vddp", "bbar"], ["b"]),
+    (0.45, 0.13, ["vddp", None, None, "set"], ["saeb", "b", "abar"]),
+    (0.45, 0.13, ["vddp", None, None, "rst"], ["saeb", "a", "bbar"]),
+    (0.6, 0.13, ["vddp", None, None, "out"], ["rst", "iso", "outb"]),
+    (0.6, 0.13, ["vddp", None, "outb"], ["set", "out"]),
+]
+RAILS = {"vss", "vddp"}
+PORTS = {"bl", "blb", "preb", "rselb", "wsel", "rdl", "rdlb", "wdl", "wdlb", "sae", "wen", "iso", "out", "d"}
+TRACK_PITCH = 0.42
+
+
+def strips(cell, x, y, specs, pmos, drops):
+    """Draws a row of strips from x; y is the diffusion edge next to the rail. Returns the gate-pad y."""
+    sign = 1 if not pmos else -1
+    tallest = max(max(spec[0], 0.3) for spec in specs if spec != "dummy")
+    pad_y = y + sign * (tallest + 0.45)
+    for spec in specs:
+        if spec == "dummy":
+            # poly alone, at the pitch and length of the latch gates, off the diffusion
+            box(cell, "gatpoly", x - 0.2, y - sign * 0.18, x + 0.2, y + sign * (tallest + 0.18))
+            x += 2 * GRID
+            continue
+        w, length, nodes, gates = spec
+        assert len(nodes) == len(gates) + 1, spec
+        x0 = x
+        far = y + sign * max(w, 0.3)
+        box(cell, "activ", x0 - 0.15, y, x0 + 2 * GRID * len(gates) + 0.15, y + sign * w)
+        for k, net in enumerate(nodes):
+            nx = x0 + 2 * GRID * k
+            box(cell, "activ", nx - 0.15, y, nx + 0.15, far)
+            height = max(w, 0.3)
+            count = int((height + 0.04) / 0.34 + 1e-9)
+            first = (height - count * 0.34 + 0.18) / 2 + 0.08
+            for c in range(count):
+                cy = y + sign * (first + c * 0.34)
+                box(cell, "cont", nx - 0.08, cy - 0.08, nx + 0.08, cy + 0.08)
+            if net in RAILS:
+                box(cell, "metal1", nx - 0.105, y - sign * 0.6, nx + 0.105, far - sign * 0.02)
+            else:
+                box(cell, "metal1", nx - 0.105, y - sign * 0.2, nx + 0.105, far - sign * 0.02)
+                if net is not None:
+                    drops.setdefault(net, []).append((nx, y - sign * 0.05, pmos))
+        for k, net in enumerate(gates):
+            gx = x0 + GRID * (2 * k + 1)
+            box(cell, "gatpoly", gx - length / 2, y - sign * 0.18, gx + length / 2, pad_y)
+            box(cell, "gatpoly", gx - 0.15, pad_y - 0.15, gx + 0.15, pad_y + 0.15)
+            contact(cell, gx, pad_y, (0.15, 0.15))
+            drops.setdefault(net, []).append((gx, pad_y, pmos))
+        x = x0 + 2 * GRID * len(gates) + 2 * GRID
+    return pad_y, x
+
+
+def stack_via(cell, x, y, top):
+    """Vias from Metal1 at (x, y) up to Metal2 (top 2) or Metal4 (top 4)."""
+    box(cell, "via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(cell, "metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    if top == 2:
+        box(cell, "metal2", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+        return
+    for via, metal in (("via2", "metal2"), ("via3", "metal3")):
+        box(cell, metal, x - 0.13, y - 0.28, x + 0.13, y + 0.28)
+        box(cell, via, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(cell, "metal4", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+
+
+def periphery(top, y, x_start, array_lines):
+    """Draws the periphery under y; array_lines maps the array's Metal2 nets to their x."""
+    drops = {}
+    # PMOS row, rails above it
+    vdd_rail = y - 0.5
+    vddp_rail = vdd_rail - 1.0
+    p_edge = vddp_rail - 0.6
+    p_pad, p_end = strips(top, x_start, p_edge, P_STRIPS, True, drops)
+    # channel
+    nets = sorted({net for spec in N_STRIPS + P_STRIPS if spec != "dummy" for net in spec[2] + spec[3]}
+                  - RAILS - {None})
+    first_track = p_pad - 0.8
+    track_y = {net: first_track - TRACK_PITCH * k for k, net in enumerate(nets)}
+    n_pad = first_track - TRACK_PITCH * len(nets) - 0.3
+    tallest = max(max(spec[0], 0.3) for spec in N_STRIPS if spec != "dummy")
+    n_edge = n_pad - tallest - 0.45
+    _, n_end = strips(top, x_start, n_edge, N_STRIPS, False, drops)
+    vss_rail = n_edge - 0.6
+    right = max(p_end, n_end)
+
+    # rails: Metal1 0.4 um, with ties under VSS and VDD
+    for rail in (vdd_rail, vddp_rail, vss_rail):
+        box(top, "metal1", -0.5, rail - 0.2, right, rail + 0.2)
+    for x in [i * 2.0 for i in range(int(right / 2.0) + 1)]:
+        box(top, "activ", x - 0.3, vss_rail - 0.175, x + 0.3, vss_rail + 0.175)
+        box(top, "psd", x - 0.33, vss_rail - 0.205, x + 0.33, vss_rail + 0.205)
+        contact(top, x, vss_rail, (0.15, 0.15))
+        if x > x_start:
+            box(top, "activ", x - 0.3, vdd_rail - 0.175, x + 0.3, vdd_rail + 0.175)
+            contact(top, x, vdd_rail, (0.15, 0.15))
+    box(top, "nwell", x_start - 1.0, vdd_rail + 0.6, right + 0.5, p_pad + 0.1)
+    box(top, "psd", x_start - 0.5, p_edge + 0.3, p_end, p_edge - 0.75 - max(spec[0] for spec in P_STRIPS if spec != "dummy"))
+
+    # drops and tracks
+    for net, places in drops.items():
+        for x, ty, pmos in places:
+            stack_via(top, x, ty, 4 if pmos else 2)
+            layer = "metal4" if pmos else "metal2"
+            box(top, layer, x - 0.1, ty, x + 0.1, track_y[net])
+            via = "via3" if pmos else "via2"
+            box(top, via, x - 0.095, track_y[net] - 0.095, x + 0.095, track_y[net] + 0.095)
+            if pmos:
+                box(top, "metal4", x - 0.1, track_y[net] - 0.145, x + 0.1, track_y[net] + 0.145)
+            else:
+                box(top, "metal2", x - 0.1, track_y[net] - 0.145, x + 0.1, track_y[net] + 0.145)
+    for net, x in array_lines.items():
+        box(top, "metal2", x - 0.1, y, x + 0.1, track_y[net] - 0.145)
+        box(top, "via2", x - 0.095, track_y[net] - 0.095, x + 0.095, track_y[net] + 0.095)
+        drops.setdefault(net, []).append((x, 0, False))
+    for net, places in drops.items():
+        xs = [x for x, _, _ in places]
+        box(top, "metal3", min(xs) - 0.15, track_y[net] - 0.1, max(xs) + 0.15, track_y[net] + 0.1)
+        if net in PORTS:
+            label(top, "metal3", net, min(xs), track_y[net])
+    label(top, "metal1", "vdd", -0.3, vdd_rail)
+    label(top, "metal1", "vddp", -0.3, vddp_rail)
+    label(top, "metal1", "vss", -0.3, vss_rail)
+    return vdd_rail, vss_rail
+
+
 def main(path):
     top = layout.create_cell("column")
-    array(top, 0)
+    bottom = array(top, 0)
+    vdd_rail, vss_rail = periphery(top, bottom, 4.8, {"bl": BL_X, "blb": BLB_X})
+    for x in (VSS_LEFT_X, VSS_RIGHT_X):
+        box(top, "metal2", x - 0.1, vss_rail, x + 0.1, bottom)
+        via1(top, x, vss_rail)
+    box(top, "metal2", VDD_X - 0.1, vdd_rail, VDD_X + 0.1, bottom)
+    via1(top, VDD_X, vdd_rail)
     layout.write(path)
 
 

@@ -184,61 +184,63 @@ def array(top, y):
 # PMOS terminals on Metal4. Nets in None are stack nodes, left unrouted.
 # Each strip: (w, l, nodes, gates); len(nodes) == len(gates) + 1.
 GRID = 0.41
-N_STRIPS = [
-    # write mux, two fingers a side
-    (1.0, 0.13, ["wdl", "bl", "wdl"], ["wsel", "wsel"]),
-    (1.0, 0.13, ["wdlb", "blb", "wdlb"], ["wsel", "wsel"]),
-    # write driver: inverters, then the clocked pull-downs in two fingers
-    (0.15, 0.13, ["db", "vss", "wenb"], ["d", "wen"]),
-    (1.2, 0.13, ["wdl", "wdl_stack", "vss", "wdl_stack", "wdl"], ["wen", "db", "db", "wen"]),
-    (1.2, 0.13, ["wdlb", "wdlb_stack", "vss", "wdlb_stack", "wdlb"], ["wen", "d", "d", "wen"]),
-    # sense latch, common centroid (A B B A), with dummy gates beside it
-    "dummy",
-    (0.5, 0.4, ["a", "tail", "b", "tail", "a"], ["b", "a", "a", "b"]),
-    "dummy",
-    (0.6, 0.13, ["tail", "vss"], ["sae"]),
-    # output logic
-    (0.15, 0.13, ["saeb", "vss", "abar"], ["sae", "a"]),
-    (0.15, 0.13, ["vss", "bbar"], ["b"]),
-    (0.15, 0.13, ["set", "vss", "set", "vss"], ["saeb", "b", "abar"]),
-    (0.15, 0.13, ["rst", "vss", "rst", "vss"], ["saeb", "a", "bbar"]),
-    (0.15, 0.13, ["out", "vss", "out", "vss"], ["rst", "iso", "outb"]),
-    (0.15, 0.13, ["outb", "vss", "outb"], ["set", "out"]),
+# Groups side by side, each with its NMOS and PMOS strips over the same stretch of the channel, so
+# that tracks stay short.
+GROUPS = [
+    # leg: write mux in two fingers a side; bitline precharge, equalizer and read mux
+    ([(1.0, 0.13, ["wdl", "bl", "wdl"], ["wsel", "wsel"]),
+      (1.0, 0.13, ["wdlb", "blb", "wdlb"], ["wsel", "wsel"])],
+     [(0.2, 0.13, ["vddp", "bl"], ["preb"]),
+      (0.15, 0.13, ["bl", "blb"], ["preb"]),
+      (0.2, 0.13, ["blb", "vddp"], ["preb"]),
+      (0.6, 0.13, ["rdl", "bl"], ["rselb"]),
+      (0.6, 0.13, ["blb", "rdlb"], ["rselb"])]),
+    # write driver: inverters, then the clocked inverters, their pull-downs in two fingers
+    ([(0.15, 0.13, ["db", "vss", "wenb"], ["d", "wen"]),
+      (1.2, 0.13, ["wdl", "wdl_stack", "vss", "wdl_stack", "wdl"], ["wen", "db", "db", "wen"]),
+      (1.2, 0.13, ["wdlb", "wdlb_stack", "vss", "wdlb_stack", "wdlb"], ["wen", "d", "d", "wen"])],
+     [(0.3, 0.13, ["db", "vddp", "wenb"], ["d", "wen"]),
+      (0.6, 0.13, ["vddp", None, "wdl"], ["db", "wenb"]),
+      (0.6, 0.13, ["vddp", None, "wdlb"], ["d", "wenb"])]),
+    # sense amplifier: latch in common centroid (A B B A) between dummy gates, and its tail;
+    # read-pair precharge, isolation and the latch PMOS
+    (["dummy",
+      (0.5, 0.4, ["a", "tail", "b", "tail", "a"], ["b", "a", "a", "b"]),
+      "dummy",
+      (0.6, 0.13, ["tail", "vss"], ["sae"])],
+     [(0.4, 0.13, ["a", "rdl"], ["sae"]),
+      (0.15, 0.13, ["rdl", "vddp", "rdlb"], ["preb", "preb"]),
+      (0.4, 0.13, ["rdlb", "b"], ["sae"]),
+      (0.3, 0.13, ["a", "vddp", "b"], ["b", "a"])]),
+    # output latch
+    ([(0.15, 0.13, ["saeb", "vss", "abar"], ["sae", "a"]),
+      (0.15, 0.13, ["vss", "bbar"], ["b"]),
+      (0.15, 0.13, ["set", "vss", "set", "vss"], ["saeb", "b", "abar"]),
+      (0.15, 0.13, ["rst", "vss", "rst", "vss"], ["saeb", "a", "bbar"]),
+      (0.15, 0.13, ["out", "vss", "out", "vss"], ["rst", "iso", "outb"]),
+      (0.15, 0.13, ["outb", "vss", "outb"], ["set", "out"])],
+     [(0.3, 0.13, ["saeb", "vddp", "abar"], ["sae", "a"]),
+      (0.3, 0.13, ["vddp", "bbar"], ["b"]),
+      (0.45, 0.13, ["vddp", None, None, "set"], ["saeb", "b", "abar"]),
+      (0.45, 0.13, ["vddp", None, None, "rst"], ["saeb", "a", "bbar"]),
+      (0.6, 0.13, ["vddp", None, None, "out"], ["rst", "iso", "outb"]),
+      (0.6, 0.13, ["vddp", None, "outb"], ["set", "out"])]),
 ]
-P_STRIPS = [
-    # bitline precharge and equalizer
-    (0.2, 0.13, ["vddp", "bl"], ["preb"]),
-    (0.15, 0.13, ["bl", "blb"], ["preb"]),
-    (0.2, 0.13, ["blb", "vddp"], ["preb"]),
-    # read mux
-    (0.6, 0.13, ["rdl", "bl"], ["rselb"]),
-    (0.6, 0.13, ["blb", "rdlb"], ["rselb"]),
-    # write driver
-    (0.3, 0.13, ["db", "vddp", "wenb"], ["d", "wen"]),
-    (0.6, 0.13, ["vddp", None, "wdl"], ["db", "wenb"]),
-    (0.6, 0.13, ["vddp", None, "wdlb"], ["d", "wenb"]),
-    # read-pair precharge and isolation
-    (0.15, 0.13, ["rdl", "vddp", "rdlb"], ["preb", "preb"]),
-    (0.4, 0.13, ["a", "rdl"], ["sae"]),
-    (0.4, 0.13, ["rdlb", "b"], ["sae"]),
-    (0.3, 0.13, ["a", "vddp", "b"], ["b", "a"]),
-    # output logic
-    (0.3, 0.13, ["saeb", "vddp", "abar"], ["sae", "a"]),
-    (0.3, 0.13, ["vddp", "bbar"], ["b"]),
-    (0.45, 0.13, ["vddp", None, None, "set"], ["saeb", "b", "abar"]),
-    (0.45, 0.13, ["vddp", None, None, "rst"], ["saeb", "a", "bbar"]),
-    (0.6, 0.13, ["vddp", None, None, "out"], ["rst", "iso", "outb"]),
-    (0.6, 0.13, ["vddp", None, "outb"], ["set", "out"]),
-]
+N_STRIPS = [spec for n_strips, _ in GROUPS for spec in n_strips]
+P_STRIPS = [spec for _, p_strips in GROUPS for spec in p_strips]
 RAILS = {"vss", "vddp"}
 PORTS = {"bl", "blb", "preb", "rselb", "wsel", "rdl", "rdlb", "wdl", "wdlb", "sae", "wen", "iso", "out", "d"}
 TRACK_PITCH = 0.42
 
 
-def strips(cell, x, y, specs, pmos, drops):
-    """Draws a row of strips from x; y is the diffusion edge next to the rail. Returns the gate-pad y."""
+def tallest(specs):
+    return max(max(spec[0], 0.3) for spec in specs if spec != "dummy")
+
+
+def strips(cell, x, y, specs, pmos, drops, height):
+    """Draws strips from x; y is the diffusion edge next to the rail, height the row's tallest."""
     sign = 1 if not pmos else -1
-    tallest = max(max(spec[0], 0.3) for spec in specs if spec != "dummy")
+    tallest = height
     pad_y = y + sign * (tallest + 0.45)
     for spec in specs:
         if spec == "dummy":
@@ -296,18 +298,43 @@ def periphery(top, y, x_start, array_lines):
     vdd_rail = y - 0.5
     vddp_rail = vdd_rail - 1.0
     p_edge = vddp_rail - 0.6
-    p_pad, p_end = strips(top, x_start, p_edge, P_STRIPS, True, drops)
-    # channel
-    nets = sorted({net for spec in N_STRIPS + P_STRIPS if spec != "dummy" for net in spec[2] + spec[3]}
-                  - RAILS - {None})
+    p_pad = p_edge - tallest(P_STRIPS) - 0.45
+    # Tracks share a row where their spans do not overlap: a first pass on a scratch cell gives
+    # every terminal's x, which does not depend on the rows' heights.
+    scratch = layout.create_cell("scratch")
+    spans = {net: [x] for net, x in array_lines.items()}
+    x = x_start
+    for n_strips, p_strips in GROUPS:
+        found = {}
+        _, n_end = strips(scratch, x, 0, n_strips, False, found, 1)
+        _, p_end = strips(scratch, x, 0, p_strips, True, found, 1)
+        for net, places in found.items():
+            spans.setdefault(net, []).extend(place[0] for place in places)
+        x = max(n_end, p_end)
+    layout.delete_cell(scratch.cell_index())
+    track_rows = []
+    track_of = {}
+    for net in sorted(spans, key=lambda net: min(spans[net])):
+        left = min(spans[net])
+        for k, row_end in enumerate(track_rows):
+            if row_end + 0.15 + 0.21 + 0.15 <= left:
+                break
+        else:
+            k = len(track_rows)
+            track_rows.append(0)
+        track_rows[k] = max(max(spans[net]), left + 0.45)
+        track_of[net] = k
     first_track = p_pad - 0.8
-    track_y = {net: first_track - TRACK_PITCH * k for k, net in enumerate(nets)}
-    n_pad = first_track - TRACK_PITCH * len(nets) - 0.3
-    tallest = max(max(spec[0], 0.3) for spec in N_STRIPS if spec != "dummy")
-    n_edge = n_pad - tallest - 0.45
-    _, n_end = strips(top, x_start, n_edge, N_STRIPS, False, drops)
+    track_y = {net: first_track - TRACK_PITCH * k for net, k in track_of.items()}
+    n_pad = first_track - TRACK_PITCH * len(track_rows) - 0.3
+    n_edge = n_pad - tallest(N_STRIPS) - 0.45
+    x = x_start
+    for n_strips, p_strips in GROUPS:
+        _, n_end = strips(top, x, n_edge, n_strips, False, drops, tallest(N_STRIPS))
+        _, p_end = strips(top, x, p_edge, p_strips, True, drops, tallest(P_STRIPS))
+        x = max(n_end, p_end)
     vss_rail = n_edge - 0.6
-    right = max(p_end, n_end)
+    right = x
 
     # rails: Metal1 0.4 um, with ties under VSS and VDD
     for rail in (vdd_rail, vddp_rail, vss_rail):
@@ -320,7 +347,7 @@ def periphery(top, y, x_start, array_lines):
             box(top, "activ", x - 0.3, vdd_rail - 0.175, x + 0.3, vdd_rail + 0.175)
             contact(top, x, vdd_rail, (0.15, 0.15))
     box(top, "nwell", x_start - 1.0, vdd_rail + 0.6, right + 0.5, p_pad + 0.1)
-    box(top, "psd", x_start - 0.5, p_edge + 0.3, p_end, p_edge - 0.75 - max(spec[0] for spec in P_STRIPS if spec != "dummy"))
+    box(top, "psd", x_start - 0.5, p_edge + 0.3, right, p_edge - 0.75 - max(spec[0] for spec in P_STRIPS if spec != "dummy"))
 
     # drops and tracks
     for net, places in drops.items():
@@ -340,7 +367,8 @@ def periphery(top, y, x_start, array_lines):
         drops.setdefault(net, []).append((x, 0, False))
     for net, places in drops.items():
         xs = [x for x, _, _ in places]
-        box(top, "metal3", min(xs) - 0.15, track_y[net] - 0.1, max(xs) + 0.15, track_y[net] + 0.1)
+        left, right = min(xs) - 0.15, max(max(xs) + 0.15, min(xs) + 0.6)
+        box(top, "metal3", left, track_y[net] - 0.1, right, track_y[net] + 0.1)
         if net in PORTS:
             label(top, "metal3", net, min(xs), track_y[net])
     label(top, "metal1", "vdd", -0.3, vdd_rail)

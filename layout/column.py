@@ -202,27 +202,30 @@ GROUPS = [
      [(0.3, 0.13, ["db", "vddp", "wenb"], ["d", "wen"]),
       (0.6, 0.13, ["vddp", None, "wdl"], ["db", "wenb"]),
       (0.6, 0.13, ["vddp", None, "wdlb"], ["d", "wenb"])]),
-    # sense amplifier: latch in common centroid (A B B A) between dummy gates, and its tail;
-    # read-pair precharge, isolation and the latch PMOS
+    # sense amplifier, mirrored about its latch so that a and b see the same wiring: the a-side
+    # half of the output latch, the latch in common centroid (A B B A) between dummy gates with its
+    # tail and the read-pair precharge, isolation and latch PMOS, then the b-side half
+    ([(0.15, 0.13, ["abar", "vss"], ["a"]),
+      (0.15, 0.13, ["rst", "vss", "rst", "vss"], ["bbar", "a", "saeb"])],
+     [(0.3, 0.13, ["abar", "vddp"], ["a"]),
+      (0.45, 0.13, ["rst", None, None, "vddp"], ["bbar", "a", "saeb"])]),
     (["dummy",
       (0.5, 0.4, ["a", "tail", "b", "tail", "a"], ["b", "a", "a", "b"]),
       "dummy",
-      (0.6, 0.13, ["tail", "vss"], ["sae"])],
+      (0.3, 0.13, ["vss", "tail", "vss"], ["sae", "sae"])],
      [(0.4, 0.13, ["a", "rdl"], ["sae"]),
       (0.15, 0.13, ["rdl", "vddp", "rdlb"], ["preb", "preb"]),
       (0.4, 0.13, ["rdlb", "b"], ["sae"]),
       (0.3, 0.13, ["a", "vddp", "b"], ["b", "a"])]),
-    # output latch
-    ([(0.15, 0.13, ["saeb", "vss", "abar"], ["sae", "a"]),
-      (0.15, 0.13, ["vss", "bbar"], ["b"]),
-      (0.15, 0.13, ["set", "vss", "set", "vss"], ["saeb", "b", "abar"]),
-      (0.15, 0.13, ["rst", "vss", "rst", "vss"], ["saeb", "a", "bbar"]),
+    ([(0.15, 0.13, ["vss", "set", "vss", "set"], ["saeb", "b", "abar"]),
+      (0.15, 0.13, ["vss", "bbar"], ["b"])],
+     [(0.45, 0.13, ["vddp", None, None, "set"], ["saeb", "b", "abar"]),
+      (0.3, 0.13, ["vddp", "bbar"], ["b"])]),
+    # output stage
+    ([(0.15, 0.13, ["saeb", "vss"], ["sae"]),
       (0.15, 0.13, ["out", "vss", "out", "vss"], ["rst", "iso", "outb"]),
       (0.15, 0.13, ["outb", "vss", "outb"], ["set", "out"])],
-     [(0.3, 0.13, ["saeb", "vddp", "abar"], ["sae", "a"]),
-      (0.3, 0.13, ["vddp", "bbar"], ["b"]),
-      (0.45, 0.13, ["vddp", None, None, "set"], ["saeb", "b", "abar"]),
-      (0.45, 0.13, ["vddp", None, None, "rst"], ["saeb", "a", "bbar"]),
+     [(0.3, 0.13, ["saeb", "vddp"], ["sae"]),
       (0.6, 0.13, ["vddp", None, None, "out"], ["rst", "iso", "outb"]),
       (0.6, 0.13, ["vddp", None, "outb"], ["set", "out"])]),
 ]

@@ -9,6 +9,11 @@
 * one mismatch sample in ten, and the fallback transient one loses the cell states.
 .option klu
 
+* Step control as in the whole-macro decks. Without a step cap, the default charge tolerance let a
+* step cross the switching flops after the read edge, and an sf_cold sample stopped with a time step
+* too small 8.6 ns after the edge.
+.option chgtol=5e-16 vntol=1e-5
+
 vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}
 vss vss 0 0
@@ -35,12 +40,12 @@ xrst done iso rstb vddp vdd vss nor2
 xrsti rstb rst vddp vdd vss inv wn=0.3u wp=0.6u
 xacc vddp ck rst acc vddp vdd vss dffr
 xab acc aclkb vddp vdd vss inv wn=0.3u wp=0.6u
-xao aclkb aclk vddp vdd vss inv wn=0.6u wp=1.2u
+xao aclkb aclk vddp vdd vss inv wn=0.3u wp=0.6u
 xpr1 acc prebn vddp vdd vss inv wn=0.3u wp=0.6u
-xpr2 prebn preb vddp vdd vss inv wn=1.0u wp=2.0u
+xpr2 prebn preb vddp vdd vss inv wn=0.6u wp=1.2u
 xwen aclkb wrb wen vddp vdd vss nor2 wn=0.3u wp=1.2u
-xrd aclkb wr rd vddp vdd vss nor2 wn=0.3u wp=1.2u
-xrs vddp rd rselb vddp vdd vss nand2 wn=0.6u wp=0.6u
+xrd aclkb wr rd vddp vdd vss nor2 wn=0.3u wp=0.6u
+xrs vddp rd rselb vddp vdd vss nand2 wn=0.4u wp=0.4u
 xws vddp wen wselb vddp vdd vss nand2
 xwsi wselb wsel vddp vdd vss inv wn=0.3u wp=0.6u
 
@@ -84,10 +89,8 @@ xq so qn vdd vdd vss inv
 .control
 save v(vdd) v(bl) v(blb) v(rdl) v(rdlb) v(sae) v(so) v(xcol.xleg.xc0.qb)
 + v(xcol.xleg.xc0.q) v(xcol.xleg.xc1.q) v(xcol.xleg.xc2.q) v(xcol.xleg.xc3.q) v(xcol.xleg.xc4.q) v(xcol.xleg.xc5.q) v(xcol.xleg.xc6.q) v(xcol.xleg.xc7.q) v(xcol.xleg.xc8.q) v(xcol.xleg.xc9.q) v(xcol.xleg.xc10.q) v(xcol.xleg.xc11.q) v(xcol.xleg.xc12.q) v(xcol.xleg.xc13.q) v(xcol.xleg.xc14.q) v(xcol.xleg.xc15.q)
-* Steps are capped at 0.2 ns. With steps of 0.5 to 0.7 ns across the word-line pulse, an ss_cold
-* sample stopped with a time step too small as wlen fell, and an ff_hot sample flipped a held cell
-* within one 0.4 ns step while nothing switched.
-tran 2n 85n 0 0.2n
+tran 2n 85n
+rusage everything
 let half = v(vdd)[0] / 2
 
 * A failed operating point falls back to a transient one that drops the cell states, so check them.

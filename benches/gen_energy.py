@@ -12,7 +12,8 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "spice"))
 
-from gen_benches import PERIOD, Pin, cell_path, default_preload, finish_schedule, step_marks, stimulus  # noqa: E402
+from gen_benches import (PERIOD, Pin, cell_path, default_preload, finish_schedule, macro_nets,  # noqa: E402
+                         read_idle_state, stimulus)
 from gen_netlists import split_ports  # noqa: E402
 
 # table rows of doc/energy.rst: group name and the split top's supply nets it sums
@@ -59,8 +60,10 @@ def deck(schedule):
              ".include $ROOT/spice/gates.sp",
              "",
              "* The default Sparse solver, because with KLU the extra sources made the run six times slower.",
-             "* Plain Newton never finds this operating point, so it goes straight to gmin stepping.",
-             ".option sparse noopiter",
+             ".option sparse",
+             "",
+             "* step control as in the whole-macro decks (see gen_benches.py)",
+             ".option chgtol=5e-16 vntol=1e-5",
              "",
              "vvdd vddmain 0 {vdd}",
              "",
@@ -80,13 +83,15 @@ def deck(schedule):
               "* pins through a source impedance with real edges"]
     for pin in stimulus(schedule):
         lines.append(pin.card())
-    lines += ["", "* step marks as in the macro bench"]
-    lines.append(Pin.wrap(f"vmarks marks 0 pwl({step_marks(schedule)})"))
-    lines.append("rmarks marks 0 1meg")
     lines += ["", "* Q loads: a register input and its wire"]
     for bit in range(4):
         lines.append(f"xqload{bit} q{bit} qload{bit} vdd_qload vdd_qload 0 inv")
         lines.append(f"xqwire{bit} q{bit} 0 cparasitic c=5f")
+    lines += ["", "* idle state as the operating point's start, as in the whole-macro decks"]
+    nets = macro_nets(top="crossvt7_split")
+    for node, fraction in read_idle_state().items():
+        if node in nets:
+            lines.append(f".nodeset v({node})={{vdd*{fraction}}}")
     lines += ["", "* preload"]
     for word in range(64):
         for bit in range(4):

@@ -11,17 +11,21 @@ How the bitlines are kept short
 -------------------------------
 
 Every cell of the selected row conducts while its word line is high, so the selected and the 12
-half-selected columns all swing, and the bitline energy is set by how long the word line stays up.
-The pulse is ended by the replica column in wlgen: a half-length replica bitline with 14 cells on a
-half-scale copy of the row's word-line path. When it has fallen by about 0.5 V, wlen falls and the
-word line follows three stages later, and sae rises once the replica word line has fallen, so the
-sense amplifier sees the whole split.
+half-selected columns all swing, and the bitline energy is the cell's read current times the pulse
+length. The pulse is ended by the replica column in wlgen: a quarter-length replica bitline with 9
+read cells on a quarter-scale copy of the row's word-line path. When it has fallen by about 0.5 V,
+wlen falls and the word line follows three stages later, and sae rises once the replica word line
+has fallen, so the sense amplifier sees the whole split.
 
 At 0.8 V that loop takes about 0.8 ns, while a fully driven cell moves a bitline by about 1 V/ns.
-The row driver's pull-up is therefore narrow (1.2 um), so the word line rises in about 1 ns and the
-cells draw little current before the pulse ends. Writes are not slowed by it: the PMOS on WLRB
-takes the word line to VDDP once phase 1 opens. The read pair cannot follow a bitline below about
-0.5 V through the PMOS read mux, so a bitline swing beyond about 0.3 V buys no split.
+The row driver's pull-up is therefore narrow (1.2 um), so the word line rises slowly, peaks near
+0.7 V and the cells draw little current before the pulse ends. Writes are not slowed by it: the
+PMOS on WLRB takes the word line to VDDP once phase 1 opens.
+
+The pulse cannot be made much shorter, because the split must stay above 90 mV in the least of 30
+mismatch samples at every corner, and ss_cold sets the limit. The spread within a corner is wide:
+at tt the least of 30 samples is about 0.6 of their mean, so the bitlines swing about twice what the
+sense amplifier needs on average.
 
 The energy bench
 ----------------
@@ -29,90 +33,129 @@ The energy bench
 ``benches/gen_energy.py`` writes ``benches/energy.sp``. It runs the whole macro at tt from
 ``spice/crossvt7_split.sp``, which ``spice/gen_netlists.py`` writes from the same blocks as the top
 with one supply pair for each block group. A zero-volt source feeds each group, and the default
-Sparse solver is used, because with KLU the extra sources made the run six times slower. The
-stimulus comes from ``benches/gen_benches.py``: one cycle with ISO high, a write, then reads of
-words 9, 0 and 63, a deselect and reads of words 22 and 9. The reads change row and select every
-time and return both values on every bit.
+Sparse solver is used, because with KLU the extra sources made the run six times slower. Step
+control, the charge tolerance and the node sets of the idle state are those of the whole-macro
+decks, so the run needs no step marks. The stimulus comes from ``benches/gen_benches.py``: one
+cycle with ISO high, a write, then reads of words 9, 0 and 63, a deselect and reads of words 22
+and 9. The reads change row and select every time and return both values on every bit.
 
 Each group's energy is VDD times the charge through its sources from a read's clock edge to the next
 edge, averaged over the five reads. A group on VDDP is charged at VDD, since the header draws its
 charge from VDD. The header's own share is its source less all VDDP groups. The bench also checks Q
 at the strobe of each read (``read_errors``).
 
-The bench is not a row of ``signoff/crossvt7.toml``. It was run with ``signoff sim CONFIG energy
+The bench is not a row of ``signoff/crossvt7.toml``. It is run with ``signoff sim CONFIG energy
 --corner tt --samples 0``, where CONFIG includes ``signoff/crossvt7.toml`` and adds the bench
-(``deck = "benches/energy.sp"``). Regenerate the deck with ``python3 benches/gen_energy.py`` after a
-change of port lists.
+(``deck = "benches/energy.sp"``). Regenerate the deck with ``python3 benches/gen_energy.py`` after
+any change of a block's nets, because a node set on a net that no longer exists stops the run.
 
 Results
 -------
 
-The first-cut column is the same bench on commit e18b8ed, whose read and write data lines are
-already separate but whose timing is still the first cut's (767.8 fJ, run folder
-``build/read/energy_head``; the first cut's own macro run gave 763.0 fJ). The present figures come
-from the energy bench at tt on this design, run folder ``build/read/energy_final`` (312 s, 9,431
-iterations, no read error).
+The figures below come from the energy bench at tt on this design, run folder
+``build/energy/e_final`` (241 s, 10,134 transient iterations at 2,531 time points, no read error).
+The previous design is the same bench on the read path with a half-scale replica and pass-gate low
+predecode (479.0 fJ, run folder ``build/energy/en_base``, with step marks); the first cut's column
+is from the earlier table (767.8 fJ).
 
 .. list-table::
    :header-rows: 1
 
    * - Block group
      - First cut, fJ
+     - Previous, fJ
      - Budget, fJ
      - Now, fJ
-     - What sets it now
    * - bitline precharge and mux, 16 columns (colleg VDDP)
      - 223
+     - 113
      - 60
-     - 120
-     - bitline swing, about 0.4 V on average at the end of the pulse (22 fF a bitline)
+     - 97
    * - wlgen
      - 206
+     - 116
      - 70
-     - 114
-     - wlen and its trip gate 39, sae and trip 20, half-scale replica word line 24, replica bitline 14, done chain 13
+     - 87
    * - ctrl
      - 147
+     - 131
      - 100
-     - 132
-     - precharge line 29, access flop 14, gated clocks 14, input stage 11, access clock 11, Q stage 13
+     - 115
    * - rowdec
      - 109
+     - 63
      - 50
-     - 62
-     - word line 27, predecode line 14, high predecode and address inverters on a row change 14
+     - 56
    * - sense amplifiers and read pairs
      - 82
-     - 40
      - 55
-     - read-pair and latch-node restore 23, output latch 25, latch 7
+     - 40
+     - 48
    * - write drivers, cells, header, Q loads
+     - 1
      - 1
      - 5
      - 1
-     - leakage
    * - total (mean of five reads)
      - 768
+     - 479
      - 325
-     - 484
-     -
+     - 403
 
-The macro bench at tt on the same design gives read_energy_fj = 482.6 fJ over its 34 reads (run
-folder ``build/read/macro_tt``, errors 0, access_ns 6.86), 0.4% below the energy bench's mean. A
-write in the energy bench took 809 fJ. The single reads took 458 to 529 fJ; the highest is the read of
-word 63, which changes both high address bits.
+The single reads took 379 to 442 fJ; the highest is the read of word 63, which changes both high
+address bits. The macro bench at tt on the same design gives read_energy_fj = MACRO fJ over its 34
+reads (run folder ``build/energy/macro_final``), DIFF the energy bench's mean.
 
-The detail in the last column comes from a scratch run of the same deck with every commented section
-of ctrl, wlgen, senseamp and rowdec on its own supply; that split is not committed.
+A scratch run of the same deck with every commented section of ctrl, wlgen, senseamp and the
+predecoder on its own source (before the last ctrl resizing, run folder ``build/energy/t_S2``, not
+committed) splits the blocks further:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Largest parts, fJ
+   * - ctrl
+     - precharge line 29, gated clocks 15, access flop 15, input inverters 11, Q stage 10,
+       mux drivers 9, address and WE registers 9
+   * - wlgen
+     - wlen and its gate 27, trip and sae 19, replica word line 15, done chain 13, replica
+       bitline restore 9
+   * - senseamp
+     - output latch 25, read-pair and latch-node restore 19, latch 5
+   * - rowdec
+     - word lines about 27, low predecode and line drivers 18, high predecode 8
+
+What changed
+------------
+
+- The replica is a quarter of a column and a quarter of a row instead of a half, which took the
+  replica word line from 25 to 15 fJ and its bitline restore from 14 to 9 fJ.
+- The low predecode drives its lines with NAND2 gates on wlen, of which only the selected one
+  switches. Their pull-down stack is small, because the word line rises slowly anyway, and that
+  allowed the wlen gate and inverter to be halved (wlen from 41 to 27 fJ).
+- The word line now ends a little sooner after the replica trips, so the bitlines swing less
+  (the read pair's mean split at tt fell from about 270 to 250 mV).
+- The latch pair of the sense amplifier is 0.8 by 0.3 um instead of 1 by 0.4 um, which saves about
+  4 fJ and raises the offset sigma from about 9 to 12 mV.
+- In ctrl, the Q stage, the read enable, the access clock buffer, the precharge driver, the gated
+  clock and the mux drivers were made smaller.
 
 What is left
 ------------
 
-The read is 83 fJ over the limit. The bitlines are the largest share. Their swing is set by the
-0.8 ns from the replica trip to the word-line fall, since the trip needs the replica bitline about
-0.5 V down and four gates follow it. A slower word-line rise cut the swing further, but then the
-split depended on the match between the replica's and the row's word-line drivers: with a 0.8 um
-row pull-up the bitline split at SAE spread from 94 to 373 mV over 30 samples at tt, so the pull-up
-stays at 1.2 um. The cell's read current is the other lever.
+The read is about 30 fJ above the 370 fJ that leaves room for the extracted column, and the blocks
+are over their budgets by 37 (bitlines), 17 (wlgen), 15 (ctrl), 6 (rowdec) and 8 fJ (sense path).
 
-In ctrl, wlgen and the sense path the energy is spread over many small nodes, each a few fJ.
+The bitlines are the largest share, and the split's spread within a corner is what holds them up.
+Most of that spread came from the replica word line's pull-up: with four 1.2 um devices in series
+in place of the 0.6 um pair (four times the area, about the same strength), the least of 30 samples
+rose from 0.56 to 0.76 of their mean at tt and from 0.54 to 0.66 at ss_cold (column_read, run
+folders ``build/energy/t_s4/build/energy/cr_tt30`` and ``cr_ss30``). The shorter pulse that this
+should allow did not hold at ss_cold, though: with the same stack at 1.5 um, which ends the pulse
+sooner, the least at ss_cold fell to 86.6 mV, because the cells then conduct mostly on the slow
+early part of the word line's rise, where their current depends steeply on mismatch. A replica
+pull-up of longer channel matched as well but did not track the row across corners (95 mV at
+ss_cold without mismatch). The row driver's own narrow pull-up adds to the same spread.
+
+In ctrl, wlgen and the sense path the rest is spread over many small nodes, each a few fJ.

@@ -30,7 +30,7 @@ xact csbl iso csact vddp vdd vss nor2
 xwel webl wel vddp vdd vss inv
 
 * gated clocks: every access, and writes only
-xgck ck csact gckb vddp vdd vss nand2 wn=0.6u wp=0.6u
+xgck ck csact gckb vddp vdd vss nand2 wn=0.4u wp=0.4u
 xgckt gckb gck vddp vdd vss inv wn=0.3u wp=0.6u
 xwck ck csact wel wckb vddp vdd vss nand3 wn=0.6u wp=0.45u
 xwckt wckb wck vddp vdd vss inv wn=0.3u wp=0.6u
@@ -51,10 +51,10 @@ xfd2 d2n wck wckb d2r vddp vdd vss dff
 xfd3 d3n wck wckb d3r vddp vdd vss dff
 
 * register outputs, true levels
-xoa2 a2r ar2 vddp vdd vss inv wn=0.3u wp=0.6u
-xoa3 a3r ar3 vddp vdd vss inv wn=0.3u wp=0.6u
-xoa4 a4r ar4 vddp vdd vss inv wn=0.3u wp=0.6u
-xoa5 a5r ar5 vddp vdd vss inv wn=0.3u wp=0.6u
+xoa2 a2r ar2 vddp vdd vss inv
+xoa3 a3r ar3 vddp vdd vss inv
+xoa4 a4r ar4 vddp vdd vss inv
+xoa5 a5r ar5 vddp vdd vss inv
 xod0 d0r dr0 vddp vdd vss inv
 xod1 d1r dr1 vddp vdd vss inv
 xod2 d2r dr2 vddp vdd vss inv
@@ -71,16 +71,16 @@ xfacc vddp gck rst acc vddp vdd vss dffr
 
 * access clock buffers
 xab acc aclkb vddp vdd vss inv wn=0.3u wp=0.6u
-xao aclkb aclk vddp vdd vss inv wn=0.6u wp=1.2u
+xao aclkb aclk vddp vdd vss inv wn=0.3u wp=0.6u
 
 * precharge: about 60 PMOS gates and the array-wide wire
 xpr1 acc prebn vddp vdd vss inv wn=0.3u wp=0.6u
-xpr2 prebn preb vddp vdd vss inv wn=1.0u wp=2.0u
+xpr2 prebn preb vddp vdd vss inv wn=0.6u wp=1.2u
 xwpreb preb vss cparasitic c=20f
 
 * read and write enables
 xwen aclkb wrb wen vddp vdd vss nor2 wn=0.3u wp=1.2u
-xrd aclkb wr rd vddp vdd vss nor2 wn=0.3u wp=1.2u
+xrd aclkb wr rd vddp vdd vss nor2 wn=0.3u wp=0.6u
 
 * column select decode from A[1:0]
 xs0 sel1 sel0 s0 vddp vdd vss nor2
@@ -89,10 +89,10 @@ xs2 a1r sel0 s2 vddp vdd vss nor2
 xs3 a1r a0r s3 vddp vdd vss nor2
 
 * mux drivers: each line runs across four bits, eight mux gates and a wire
-xr0 s0 rd rselb0 vddp vdd vss nand2 wn=0.6u wp=0.6u
-xr1 s1 rd rselb1 vddp vdd vss nand2 wn=0.6u wp=0.6u
-xr2 s2 rd rselb2 vddp vdd vss nand2 wn=0.6u wp=0.6u
-xr3 s3 rd rselb3 vddp vdd vss nand2 wn=0.6u wp=0.6u
+xr0 s0 rd rselb0 vddp vdd vss nand2 wn=0.4u wp=0.4u
+xr1 s1 rd rselb1 vddp vdd vss nand2 wn=0.4u wp=0.4u
+xr2 s2 rd rselb2 vddp vdd vss nand2 wn=0.4u wp=0.4u
+xr3 s3 rd rselb3 vddp vdd vss nand2 wn=0.4u wp=0.4u
 xw0 s0 wen wselb0 vddp vdd vss nand2
 xw1 s1 wen wselb1 vddp vdd vss nand2
 xw2 s2 wen wselb2 vddp vdd vss nand2
@@ -115,8 +115,8 @@ xq0a so0 q0n vdd vdd vss inv
 xq1a so1 q1n vdd vdd vss inv
 xq2a so2 q2n vdd vdd vss inv
 xq3a so3 q3n vdd vdd vss inv
-xq0b q0n iso q0 vdd vdd vss nor2 wn=0.3u wp=1.2u
-xq1b q1n iso q1 vdd vdd vss nor2 wn=0.3u wp=1.2u
-xq2b q2n iso q2 vdd vdd vss nor2 wn=0.3u wp=1.2u
-xq3b q3n iso q3 vdd vdd vss nor2 wn=0.3u wp=1.2u
+xq0b q0n iso q0 vdd vdd vss nor2 wn=0.3u wp=0.6u
+xq1b q1n iso q1 vdd vdd vss nor2 wn=0.3u wp=0.6u
+xq2b q2n iso q2 vdd vdd vss nor2 wn=0.3u wp=0.6u
+xq3b q3n iso q3 vdd vdd vss nor2 wn=0.3u wp=0.6u
 .ends

@@ -10,30 +10,31 @@ xi3 a3 a3b vddp vdd vss inv wn=0.3u wp=0.6u
 xi4 a4 a4b vddp vdd vss inv wn=0.3u wp=0.6u
 xi5 a5 a5b vddp vdd vss inv wn=0.3u wp=0.6u
 
-* Low predecode. The address pair is decoded while wlen is low, and wlen then reaches only the
-* selected line's driver, through a pass gate, so that it swings one driver's gate and not four.
-* An unselected driver's input is held low.
-xql0 a3 a2 ql0 vddp vdd vss nor2 wn=0.3u wp=1.2u
-xql1 a3 a2b ql1 vddp vdd vss nor2 wn=0.3u wp=1.2u
-xql2 a3b a2 ql2 vddp vdd vss nor2 wn=0.3u wp=1.2u
-xql3 a3b a2b ql3 vddp vdd vss nor2 wn=0.3u wp=1.2u
-xqb0 a3b a2b qlb0 vddp vdd vss nand2 wn=0.6u wp=0.6u
-xqb1 a3b a2 qlb1 vddp vdd vss nand2 wn=0.6u wp=0.6u
-xqb2 a3 a2b qlb2 vddp vdd vss nand2 wn=0.6u wp=0.6u
-xqb3 a3 a2 qlb3 vddp vdd vss nand2 wn=0.6u wp=0.6u
-xpg0 wlen en0 ql0 qlb0 vdd vss tgate wn=0.8u wp=0.8u
-xpg1 wlen en1 ql1 qlb1 vdd vss tgate wn=0.8u wp=0.8u
-xpg2 wlen en2 ql2 qlb2 vdd vss tgate wn=0.8u wp=0.8u
-xpg3 wlen en3 ql3 qlb3 vdd vss tgate wn=0.8u wp=0.8u
-xpo0 en0 qlb0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpo1 en1 qlb1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpo2 en2 qlb2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpo3 en3 qlb3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* Low predecode. The address pair is decoded while wlen is low, and wlen then meets four NAND2 line
+* drivers, of which only the selected one switches. The PMOS on wlen ends a read and is wide. The
+* word line rises slowly on purpose, so the pull-down stack and the PMOS on ql are small, which
+* keeps wlen's load down. wlgen's replica line driver is a quarter of one of these.
+xql0 a3 a2 ql0 vddp vdd vss nor2 wn=0.15u wp=0.6u
+xql1 a3 a2b ql1 vddp vdd vss nor2 wn=0.15u wp=0.6u
+xql2 a3b a2 ql2 vddp vdd vss nor2 wn=0.15u wp=0.6u
+xql3 a3b a2b ql3 vddp vdd vss nor2 wn=0.15u wp=0.6u
 * line drivers: four row-driver pl inputs (4 x 2.8 um) and 4 fF of wire
-xpl0 en0 pl0 vddp vdd vss inv wn=2u wp=3u
-xpl1 en1 pl1 vddp vdd vss inv wn=2u wp=3u
-xpl2 en2 pl2 vddp vdd vss inv wn=2u wp=3u
-xpl3 en3 pl3 vddp vdd vss inv wn=2u wp=3u
+xpl0p pl0 wlen vddp vdd sg13_lv_pmos w=2u l=0.13u
+xpl0q pl0 ql0 vddp vdd sg13_lv_pmos w=0.3u l=0.13u
+xpl0n pl0 wlen pln0 vss sg13_lv_nmos w=1u l=0.13u
+xpl0s pln0 ql0 vss vss sg13_lv_nmos w=1u l=0.13u
+xpl1p pl1 wlen vddp vdd sg13_lv_pmos w=2u l=0.13u
+xpl1q pl1 ql1 vddp vdd sg13_lv_pmos w=0.3u l=0.13u
+xpl1n pl1 wlen pln1 vss sg13_lv_nmos w=1u l=0.13u
+xpl1s pln1 ql1 vss vss sg13_lv_nmos w=1u l=0.13u
+xpl2p pl2 wlen vddp vdd sg13_lv_pmos w=2u l=0.13u
+xpl2q pl2 ql2 vddp vdd sg13_lv_pmos w=0.3u l=0.13u
+xpl2n pl2 wlen pln2 vss sg13_lv_nmos w=1u l=0.13u
+xpl2s pln2 ql2 vss vss sg13_lv_nmos w=1u l=0.13u
+xpl3p pl3 wlen vddp vdd sg13_lv_pmos w=2u l=0.13u
+xpl3q pl3 ql3 vddp vdd sg13_lv_pmos w=0.3u l=0.13u
+xpl3n pl3 wlen pln3 vss sg13_lv_nmos w=1u l=0.13u
+xpl3s pln3 ql3 vss vss sg13_lv_nmos w=1u l=0.13u
 
 * high predecode, active low, settled before wlen
 * Each line carries the ph gates of four row drivers (4 x 1.5 um) and 4 fF of wire. With a 0.6u

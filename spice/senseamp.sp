@@ -14,12 +14,13 @@ xisa rdl sae a vdd sg13_lv_pmos w=0.4u l=0.13u
 xisb rdlb sae b vdd sg13_lv_pmos w=0.4u l=0.13u
 
 * cross-coupled latch
-* The NMOS pair sets the offset. The PMOS pair only turns on once the nodes have fallen below VDDP
-* minus a threshold, so it is small.
+* The NMOS pair sets the offset. At 0.8u by 0.3u the offset sigma is about 12 mV (9 mV at 1u by
+* 0.4u), and both latch nodes, which fall to 0.35 V in every read, carry less charge. The PMOS pair
+* only turns on once the nodes have fallen below VDDP minus a threshold, so it is small.
 xpa a b vddp vdd sg13_lv_pmos w=0.3u l=0.13u
 xpb b a vddp vdd sg13_lv_pmos w=0.3u l=0.13u
-xna a b tail vss sg13_lv_nmos w=1u l=0.4u
-xnb b a tail vss sg13_lv_nmos w=1u l=0.4u
+xna a b tail vss sg13_lv_nmos w=0.8u l=0.3u
+xnb b a tail vss sg13_lv_nmos w=0.8u l=0.3u
 xtail tail sae vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * output latch, set and reset only while sae is high

@@ -1,24 +1,25 @@
 * crossvt7 word-line generator: replica-timed wlen, wp1, sae and done
 .include gates.sp
-.subckt wlgen aclk wr iso wlen wp1 sae done vdd vddp vss k=2 kread=14 wpg=0.6u wpd=0.9u wpgl=0.8u
+.subckt wlgen aclk wr iso wlen wp1 sae done vdd vddp vss k=1 kread=9 wpg=0.6u wpd=0.9u wpgl=0.8u
 
-* Replica column, half a bitline long. k cells discharge it in a write and kread cells in a read,
-* each through a pass gate and pull-down sized as PGR and PDR of bitcell7t (the weaker read side),
-* so wpg and wpd change with the cell. One cell on half a bitline discharges it as two do a whole
-* one. The on cells are merged into one pass gate and one pull-down per group; the junctions of
-* the line's 8 cells sit on the first pass gate, and the second is given almost none.
+* Replica column, a quarter of a bitline long. k cells discharge it in a write and kread cells in a
+* read, each through a pass gate and pull-down sized as PGR and PDR of bitcell7t (the weaker read
+* side), so wpg and wpd change with the cell. One cell on a quarter bitline discharges it as four do
+* a whole one. The on cells are merged into one pass gate and one pull-down per group; the junctions
+* of the line's 4 cells sit on the first pass gate, and the second is given almost none. The trip
+* gates on rbl do not scale with it, so kread is 9 and not 7.
 xrpg rbl rwl rn vss sg13_lv_nmos w={k*wpg} l=0.13u
-+ ad={8*wpg*0.34u} as={k*wpg*0.34u} pd={8*2*(wpg+0.34u)} ps={k*2*(wpg+0.34u)}
++ ad={4*wpg*0.34u} as={k*wpg*0.34u} pd={4*2*(wpg+0.34u)} ps={k*2*(wpg+0.34u)}
 xrpd rn vdd vss vss sg13_lv_nmos w={k*wpd} l=0.13u
 xrpgr rbl rwl rnr vss sg13_lv_nmos w={(kread-k)*wpg} l=0.13u
 + ad=1e-15 as={(kread-k)*wpg*0.34u} pd=1e-9 ps={(kread-k)*2*(wpg+0.34u)}
 xrpdr rnr wrb vss vss sg13_lv_nmos w={(kread-k)*wpd} l=0.13u
-xrwire rbl vss cparasitic c=4f
+xrwire rbl vss cparasitic c=2f
 
-* replica precharge, and half the drains of a real column's equalizer and mux devices
-xrpre rbl ack vddp vdd sg13_lv_pmos w=0.3u l=0.13u
-xrrm rbl vdd vddp vdd sg13_lv_pmos w=0.3u l=0.13u
-xrwm rbl vss vddp vss sg13_lv_nmos w=1u l=0.13u
+* replica precharge, and a quarter of the drains of a real column's equalizer and mux devices
+xrpre rbl ack vddp vdd sg13_lv_pmos w=0.15u l=0.13u
+xrrm rbl vdd vddp vdd sg13_lv_pmos w=0.15u l=0.13u
+xrwm rbl vss vddp vss sg13_lv_nmos w=0.5u l=0.13u
 
 * access gate, held off by iso
 xisob iso isob vddp vdd vss inv
@@ -27,42 +28,44 @@ xack ackb ack vddp vdd vss inv
 
 * Word-line enable, ended by the replica bitline in a read and by the end of phase 2 in a write.
 * The replica bitline drives the bottom pair of this gate itself, so that the word line falls three
-* stages after it trips, at about 0.3 V at tt. wr holds the pair on in a write.
+* stages after it trips, at about 0.3 V at tt. wr holds the pair on in a write. Only the fall of
+* wlen is timed, so its pull-down side is the stronger.
 xwlx p2end iso wlx vddp vdd vss nor2
-xwln1 wlenb aclk wln1 vss sg13_lv_nmos w=2u l=0.13u
-xwln2 wln1 wlx wln2 vss sg13_lv_nmos w=2u l=0.13u
+xwln1 wlenb aclk wln1 vss sg13_lv_nmos w=1u l=0.13u
+xwln2 wln1 wlx wln2 vss sg13_lv_nmos w=1u l=0.13u
 xwln3 wln2 rbl vss vss sg13_lv_nmos w=0.5u l=0.13u
-xwln4 wln2 wr vss vss sg13_lv_nmos w=2u l=0.13u
-xwlp1 wlenb aclk vddp vdd sg13_lv_pmos w=2u l=0.13u
-xwlp2 wlenb wlx vddp vdd sg13_lv_pmos w=2u l=0.13u
-xwlp3 wlenb rbl wlp3 vdd sg13_lv_pmos w=2.5u l=0.13u
-xwlp4 wlp3 wr vddp vdd sg13_lv_pmos w=2.5u l=0.13u
-xwlen wlenb wlen vddp vdd vss inv wn=2.5u wp=3u
+xwln4 wln2 wr vss vss sg13_lv_nmos w=1u l=0.13u
+xwlp1 wlenb aclk vddp vdd sg13_lv_pmos w=1u l=0.13u
+xwlp2 wlenb wlx vddp vdd sg13_lv_pmos w=1u l=0.13u
+xwlp3 wlenb rbl wlp3 vdd sg13_lv_pmos w=1.5u l=0.13u
+xwlp4 wlp3 wr vddp vdd sg13_lv_pmos w=1.5u l=0.13u
+xwlen wlenb wlen vddp vdd vss inv wn=1.5u wp=1.5u
 xwwlen wlen vss cparasitic c=4f
 
-* Replica word line, half of a real one: rowdec's path for a selected line and a row driver with
-* half their loads, so that the replica bitline starts and stops with the word line. The read
-* cells stand for most of the half row's pass gates, so kread is at most 18.
-xrpg wlen rpen vddp vss vdd vss tgate wn=0.4u wp=0.4u
-xrpd rpen rpl vddp vdd vss inv wn=1u wp=1.5u
+* Replica word line, a quarter of a real one: rowdec's line driver and a row driver with a quarter
+* of their loads, so that the replica bitline starts and stops with the word line. The read cells
+* stand for the quarter row's pass gates.
+xrpnp rpl wlen vddp vdd sg13_lv_pmos w=0.5u l=0.13u
+xrpnn rpl wlen rpn vss sg13_lv_nmos w=0.25u l=0.13u
+xrpns rpn vddp vss vss sg13_lv_nmos w=0.25u l=0.13u
 * the pl gates of the three other row drivers on a predecode line, and its wire
-xrpln vss rpl vss vss sg13_lv_nmos w=2.4u l=0.13u
-xrplp vddp rpl vddp vdd sg13_lv_pmos w=1.8u l=0.13u
-xrplw rpl vss cparasitic c=2f
-* The replica's pull-up is 0.8u, not half of the row's 1.2u, so its word line leads a little and the
-* pulse ends at about 200 mV on the read pair at ss_cold and fs_hot. With 0.9u the least of 30
-* samples at ss_cold fell to 70 mV.
-xrwpa rwp vss vddp vdd sg13_lv_pmos w=0.8u l=0.13u
-xrwpb rwl rpl rwp vdd sg13_lv_pmos w=0.8u l=0.13u
+xrpln vss rpl vss vss sg13_lv_nmos w=1.2u l=0.13u
+xrplp vddp rpl vddp vdd sg13_lv_pmos w=0.9u l=0.13u
+xrplw rpl vss cparasitic c=1f
+* The replica's pull-up is 0.6u, not a quarter of the row's 1.2u, so that its word line leads the
+* row's a little despite the two extra read cells. At half scale, a replica that led further cut the
+* least of 30 samples at ss_cold to 70 mV.
+xrwpa rwp vss vddp vdd sg13_lv_pmos w=0.6u l=0.13u
+xrwpb rwl rpl rwp vdd sg13_lv_pmos w=0.6u l=0.13u
 xrwna rwl vss vss vss sg13_lv_nmos w=0.15u l=0.13u
-xrwnb rwl rpl vss vss sg13_lv_nmos w=0.8u l=0.13u
-* WLRB gate and write assist as in a row, and half of the row's PMR gates on WLRB
-xrwrb rwl wp1 rwlrb vddp vdd vss nand2 wn=1u wp=0.5u
-xrwra rwl rwlrb vddp vdd sg13_lv_pmos w=1u l=0.13u
-xrpmr vss rwlrb vss vss sg13_lv_nmos w=3.6u l=0.13u
-* the rest of the half row's pass gates, its wire and the clamp
+xrwnb rwl rpl vss vss sg13_lv_nmos w=0.4u l=0.13u
+* WLRB gate and write assist as in a row, and a quarter of the row's PMR gates on WLRB
+xrwrb rwl wp1 rwlrb vddp vdd vss nand2 wn=0.5u wp=0.3u
+xrwra rwl rwlrb vddp vdd sg13_lv_pmos w=0.5u l=0.13u
+xrpmr vss rwlrb vss vss sg13_lv_nmos w=1.8u l=0.13u
+* the rest of the quarter row's pass gates, its wire and the clamp
 xrwlg vddp rwl vddp vss sg13_lv_nmos w=0.15u l=0.13u
-xrwlw rwl vss cparasitic c=3f
+xrwlw rwl vss cparasitic c=1.5f
 xrcl rwl iso vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * trip, and sense enable once the replica word line has fallen in a read, when the split is complete

@@ -62,3 +62,17 @@ def test_a_column_part_without_a_group_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(gen_netlists, "HERE", tmp_path)
     with pytest.raises(SystemExit):
         gen_netlists.split_column()
+
+
+def test_node_sets_name_only_nets_of_the_split_top():
+    deck = gen_energy.deck(gen_energy.build_schedule())
+    nodes = re.findall(r"^\.nodeset v\(([^)]+)\)", deck, re.M)
+    assert len(nodes) > 400
+    nets = gen_energy.macro_nets(top="crossvt7_split")
+    assert not [node for node in nodes if node not in nets]
+
+
+def test_deck_has_no_step_marks_and_the_macro_step_control():
+    deck = gen_energy.deck(gen_energy.build_schedule())
+    assert "marks" not in deck
+    assert ".option chgtol=5e-16 vntol=1e-5" in deck

@@ -103,8 +103,8 @@ is from the earlier table (767.8 fJ).
      - 403
 
 The single reads took 379 to 442 fJ; the highest is the read of word 63, which changes both high
-address bits. The macro bench at tt on the same design gives read_energy_fj = MACRO fJ over its 34
-reads (run folder ``build/energy/macro_final``), DIFF the energy bench's mean.
+address bits. The macro bench at tt on the same design gives read_energy_fj = 397.7 fJ over its 34
+reads (run folder ``build/energy/macro_final``, errors 0, access_ns 6.96), 1.2% below the energy bench's mean.
 
 A scratch run of the same deck with every commented section of ctrl, wlgen, senseamp and the
 predecoder on its own source (before the last ctrl resizing, run folder ``build/energy/t_S2``, not
@@ -126,6 +126,41 @@ committed) splits the blocks further:
    * - rowdec
      - word lines about 27, low predecode and line drivers 18, high predecode 8
 
+The pulse still leaves the read rows met. column_read with 30 mismatch samples a corner (run
+folders ``build/energy/cr_final_CORNER``) and sense_offset with 50 (``build/energy/so_final_CORNER``)
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bitline split, least of 30, mV
+     - Read-pair split, least of 30, mV
+     - Offset sigma, mV
+   * - tt
+     - 161.3
+     - 159.2
+     - 12.05
+   * - ss_cold
+     - 110.8
+     - 108.3
+     - 11.46
+   * - ff_hot
+     - 250.1
+     - 247.1
+     - 12.04
+   * - sf_cold
+     - 173.8
+     - 170.8
+     - 11.96
+   * - fs_hot
+     - 137.5
+     - 135.1
+     - 11.98
+
+No selected cell flipped in any of the 150 reads, and the least read-pair split is 9.0 times the
+largest offset sigma.
+
 What changed
 ------------
 
@@ -144,8 +179,9 @@ What changed
 What is left
 ------------
 
-The read is about 30 fJ above the 370 fJ that leaves room for the extracted column, and the blocks
-are over their budgets by 37 (bitlines), 17 (wlgen), 15 (ctrl), 6 (rowdec) and 8 fJ (sense path).
+The read is within the 400 fJ limit but 28 fJ above the 370 fJ that leaves room for the extracted
+column, and the blocks are over their budgets by 37 (bitlines), 17 (wlgen), 15 (ctrl), 6 (rowdec)
+and 8 fJ (sense path).
 
 The bitlines are the largest share, and the split's spread within a corner is what holds them up.
 Most of that spread came from the replica word line's pull-up: with four 1.2 um devices in series

@@ -104,7 +104,8 @@ is from the earlier table (767.8 fJ).
 
 The single reads took 379 to 442 fJ; the highest is the read of word 63, which changes both high
 address bits. The macro bench at tt on the same design gives read_energy_fj = 397.7 fJ over its 34
-reads (run folder ``build/energy/macro_final``, errors 0, access_ns 6.96), 1.2% below the energy bench's mean.
+reads (run folder ``build/energy/macro_final``, errors 0, access_ns 6.96), 1.2% below the energy
+bench's mean.
 
 A scratch run of the same deck with every commented section of ctrl, wlgen, senseamp and the
 predecoder on its own source (before the last ctrl resizing, run folder ``build/energy/t_S2``, not

@@ -7,17 +7,35 @@ crossvt7 cell_write bench: one row written with phase 1 at 60% and 150% of T1 an
 .include $ROOT/spice/colleg.sp
 .include $ROOT/spice/rowdec.sp
 
-* Two transients. In the first, wlgen makes a write through a row of its own, which gives T1 and T2,
-* while pulses from the bench sources time the judged row. Its steps are held to 50 ps, because with
-* the default step control T2 came out 6% long at tt (2% with 0.1 ns, 0.6% with 50 ps). The second
-* starts again from the operating point and makes the three judged writes, with wlgen at rest. Its
-* steps are held to 0.1 ns. With the default step control a step of 0.16 to 0.26 ns across a
-* selected cell's flip failed Newton in 2 of 1,000 runs, and ngspice then restarts every smaller step
-* from the failed iterate, so the run stopped with a time step too small.
-.param start=0.2n edge=0.2n
+* One transient. wlgen first makes a write through a row of its own, which gives T1 and T2. The run
+* pauses when that word line is down, and three judged writes on row 0 follow, each judging all 16
+* cells of the row:
+*   write 1, phase 1 at 1.5 T1: half-selected cells (halfselect_flips)
+*   write 2, phase 1 at 0.6 T1: selected cells (write_fails) and half-selected cells (halfselect_flips_short)
+*   write 3, phase 2 at 0.6 T2: selected cells (write_fails_short_t2)
+* Even bits write 0 in write 1 and odd bits 1, then every bit alternates, so each count sees both
+* data values. A verdict is the sign of Q - Qb toward the intended value 0.5 ns before the next
+* write, the least margin the same difference at the end of the phase that does the work.
+.param start=0.2n edge=0.2n calrise=4n calfall=6n judged=25n
 
-* Plain Newton never converges on this netlist, so the operating point starts with gmin stepping.
-.option noopiter
+* The default charge tolerance (10 fC) let 0.2 ns steps run across the write assist's turn-on, where
+* WL and WLRB switch each other, and Newton then failed for good. At 1e-15 that still stopped one
+* sf_cold sample in 200, and at 5e-16 it ran through. The default also put T1 5% long, against
+* 0.7% at 1e-15, taking a run with 10 ps steps as the reference.
+.option chgtol=5e-16 vntol=1e-5
+
+* Node sets of the idle state. Without those of wlgen, plain Newton took about 1,500 iterations on the
+* operating point and gmin stepping about 200, while with them it takes about 70.
+.nodeset v(genwlen)=0 v(genwp1)=0 v(sae)=0 v(done)=0 v(gpl0)={vdd} v(gph0)=0 v(gwp1g)=0
+.nodeset v(wlg)=0 v(wlrbg)={vdd} v(wl0)=0 v(wlrb0)={vdd} v(pl0)={vdd} v(wp1g)=0
+.nodeset v(xgen.ack)=0 v(xgen.ackb)={vdd} v(xgen.c0)={vdd} v(xgen.d1)={vdd} v(xgen.d2)=0 v(xgen.d3)={vdd}
+.nodeset v(xgen.endn)={vdd} v(xgen.isob)={vdd} v(xgen.p1end)=0 v(xgen.p2end)=0 v(xgen.p11)=0
+.nodeset v(xgen.p12)={vdd} v(xgen.p13)=0 v(xgen.p14)={vdd} v(xgen.p21)={vdd} v(xgen.p22)=0
+.nodeset v(xgen.p23)={vdd} v(xgen.p24)=0 v(xgen.p25)={vdd} v(xgen.p26)=0 v(xgen.p27)={vdd}
+.nodeset v(xgen.rbl)={vdd} v(xgen.rn)=0 v(xgen.rnr)=0 v(xgen.rpen)=0 v(xgen.rpl)={vdd} v(xgen.rwl)=0
+.nodeset v(xgen.rwlb)={vdd} v(xgen.rwlrb)={vdd} v(xgen.rwp)={vdd} v(xgen.saen)={vdd} v(xgen.trip)=0
+.nodeset v(xgen.wend)=0 v(xgen.wlenb)={vdd} v(xgen.wln1)=0 v(xgen.wln2)=0 v(xgen.wlp3)={vdd}
+.nodeset v(xgen.wlx)={vdd} v(xgen.wrb)=0
 
 vvdd vdd 0 {vdd}
 
@@ -52,7 +70,7 @@ xpml vss wlrb vss vss sg13_lv_nmos w=3.6u l=0.13u
 
 * wlgen's write
 * wlgen drives a predecoder and a row of its own, as it drives rowdec in the macro, with nothing
-* between. aclk stays high after the write, and low through the second transient.
+* between. aclk stays high after the write, so wlgen rests through the judged writes.
 xgen aclk wr 0 genwlen genwp1 sae done vdd vdd 0 wlgen
 xwsae sae 0 cparasitic c=10f
 xpreg 0 0 0 0 genwlen genwp1 0 gpl0 gpl1 gpl2 gpl3 gph0 gph1 gph2 gph3 gwp1g vdd vdd 0 predecode
@@ -60,9 +78,10 @@ xrowg gph0 gpl0 gwp1g 0 wlg wlrbg vdd vdd 0 rowdriver
 xcellsg wlg wlrbg vdd 0 rowcells
 xloadg gpl0 gwp1g vdd 0 otherdrivers
 
-* judged row: predecoder from the bench sources, row 0 as real cells
-xpre 0 0 0 0 wlen wp1 0 pl0 pl1 pl2 pl3 ph0 ph1 ph2 ph3 wp1g vdd vdd 0 predecode
-xrow0 ph0 pl0 wp1g 0 wl0 wlrb0 vdd vdd 0 rowdriver
+* judged row: row 0 as real cells, its driver's low predecode line and wp1g from bench sources
+* The sources stand in for a predecoder, which costs 84 devices. Their edges only need to be placed,
+* since every judged phase is measured on WL and WLRB themselves.
+xrow0 0 pl0 wp1g 0 wl0 wlrb0 vdd vdd 0 rowdriver
 xload pl0 wp1g vdd 0 otherdrivers
 
 * selected row, bit b with select s in column 4b+s
@@ -146,24 +165,24 @@ vaclk aclk_in 0 pwl(0 0 {start} 0 {start+edge} {vdd})
 raclk aclk_in aclk 500
 rwr vdd wr 500
 
-* While wlgen writes, a pulse on WP1 times the predecoder's share of the WLRB delay, with WL low so
-* that no cell opens, and a read of row 0 times WL itself. Both pulses are long, because wp1g and
-* the low predecode line must settle for their next edge to match a write's.
-vwp1 wp1_in 0 pwl(0 0 0.2n 0 {0.2n+edge} {vdd} 1.8n {vdd} {1.8n+edge} 0)
-rwp1 wp1_in wp1 500
-vwlen wlen_in 0 pwl(0 0 2.2n 0 {2.2n+edge} {vdd} 5n {vdd} {5n+edge} 0)
-rwlen wlen_in wlen 500
+* While wlgen writes, row 0 gets a write with the precharge on and the drivers off, which gives the
+* delays from the pl and wp1g sources to its WL and WLRB edges. Those of wlgen's row differ by up to
+* 0.2 ns at ss_cold, through mismatch and the slower edges of a predecoder.
+* Every judged source is flat until the judged writes, and has a point there: a PWL altered in a
+* paused run sets no breakpoint until it reaches the next point of its old waveform.
+vpl pl_in 0 pwl(0 {vdd} {start} {vdd} {start+edge} 0 {calfall} 0 {calfall+edge} {vdd} {judged} {vdd})
+rpl pl_in pl0 500
+vwp1 wp1_in 0 pwl(0 0 {start} 0 {start+edge} {vdd} {calrise} {vdd} {calrise+edge} 0 {judged} 0)
+rwp1 wp1_in wp1g 500
 
-* precharge off for the read and each write, write mux and driver on for each write
-vpre pre_in 0 pwl(0 0 1.8n 0 {1.8n+edge} {vdd} 5.8n {vdd} {5.8n+edge} 0)
-rpreb pre_in preb 500
-vwrite write_in 0 0
+* precharge off, write mux and driver on for each write
+vwrite write_in 0 pwl(0 0 {judged} 0)
+rpreb write_in preb 500
 rwsel write_in wsel 500
 rwen write_in wen 500
 
-* data: bits 0 and 2 write 0 in the first judged write and bits 1 and 3 write 1, then alternate
-veven even_in 0 0
-vodd odd_in 0 {vdd}
+veven even_in 0 pwl(0 0 {judged} 0)
+vodd odd_in 0 pwl(0 {vdd} {judged} {vdd})
 rd0 even_in d0 500
 rd1 odd_in d1 500
 rd2 even_in d2 500
@@ -179,7 +198,7 @@ rd3 odd_in d3 500
 .ic v(xc13.q)=0 v(xc13.qb)={vdd} v(xc14.q)={vdd} v(xc14.qb)=0 v(xc15.q)=0 v(xc15.qb)={vdd}
 
 .control
-save v(vdd) v(wlg) v(wlrbg) v(gwp1g) v(wl0) v(wlrb0) v(wp1g) v(d0) v(d1) v(d2) v(d3)
+save v(vdd) v(wlg) v(wlrbg) v(gwp1g) v(gpl0) v(wl0) v(wlrb0) v(d0) v(d1) v(d2) v(d3)
 + v(bl0) v(blb0) v(bl1) v(blb1) v(bl2) v(blb2) v(bl3) v(blb3) v(bl4) v(blb4) v(bl5) v(blb5)
 + v(bl6) v(blb6) v(bl7) v(blb7) v(bl8) v(blb8) v(bl9) v(blb9) v(bl10) v(blb10) v(bl11) v(blb11)
 + v(bl12) v(blb12) v(bl13) v(blb13) v(bl14) v(blb14) v(bl15) v(blb15)
@@ -190,70 +209,58 @@ save v(vdd) v(wlg) v(wlrbg) v(gwp1g) v(wl0) v(wlrb0) v(wp1g) v(d0) v(d1) v(d2) v
 set wr_singlescale
 set wr_vecnames
 
-* timing pulses and wlgen's write, until its word line is down
-* The first lines repeat edge from the .param line.
+* wlgen's write and row 0's calibration write, until wlgen's word line is down
+* The first lines repeat the times of the .param line.
+let start = 0.2n
 let edge = 0.2n
+let calrise = 4n
+let calfall = 6n
+let judged = 25n
 stop when time > 7n when v(wlg) < 0.02
-tran 1n 40n 0 0.05n
+tran 1n 400n
 let supply = v(vdd)[0]
 let half = supply / 2
 meas tran wlrise when v(wlg)=$&half rise=1
 meas tran wlrbrise when v(wlrbg)=$&half rise=1
 meas tran wlfall when v(wlg)=$&half fall=1
+meas tran calwlrise when v(wl0)=$&half rise=1
+meas tran calwlrbrise when v(wlrb0)=$&half rise=1
+meas tran calwlfall when v(wl0)=$&half fall=1
 let t1 = wlrbrise - wlrise
 let t2 = wlfall - wlrbrise
-wrdata cell_write_gen.txt v(wlg) v(wlrbg)
+let paused = time[length(time) - 1]
+if paused > judged - 2n
+  echo wlgen's write ended at $&paused s, too late for the judged writes
+  quit 1
+end
 
-* Delays from a source edge to the judged row. WL's come from the read. WLRB's is the predecoder's
-* share from the WP1 pulse and the row driver's from wlgen's row, whose driver and loads match.
-meas tran readrise when v(wl0)=$&half rise=1
-meas tran readfall when v(wl0)=$&half fall=1
-meas tran wpgfall when v(wp1g)=$&half fall=1
-meas tran gwpgfall when v(gwp1g)=$&half fall=1
-let ondelay = readrise - 2.2n - edge/2
-let offdelay = readfall - 5n - edge/2
-let p1delay = wpgfall - 1.8n - edge/2 + wlrbrise - gwpgfall
+* Delays from a source edge to the judged row, from its calibration write. The run pauses after
+* write 1 to take them again from its edges, for writes 2 and 3. Write 1 has the long phase 1, whose
+* tolerance covers the difference that the bitlines make.
+let ondelay = calwlrise - start - edge/2
+let p1delay = calwlrbrise - calrise - edge/2
+let offdelay = calwlfall - calfall - edge/2
 
-* The schedule lives in the constant plot, which every later plot can read and update.
-setplot const
-let t1 = tran1.t1
-let t2 = tran1.t2
-let supply = tran1.supply
-let half = tran1.half
-let ondelay = tran1.ondelay
-let offdelay = tran1.offdelay
-let p1delay = tran1.p1delay
-let finish = 0
-let start1 = 0
-let start2 = 0
-let start3 = 0
-
-* Judged writes: phase 1 at 1.5 T1, then at 0.6 T1, then phase 2 at 0.6 T2. Each flips every
-* selected cell. WL rises 1.5 ns into a write, and precharge, write mux and driver follow WL down
-* 1.5 ns later, with the next write's data. Precharge then runs for 5 ns, because 1.2 ns left a
-* half-selected bitline at 0.46 V at ss_cold. The run pauses after the first write, whose long phase 1
-* takes the error of the delays above, and times the other two from the first one's own edges. A
-* PWL altered in a paused run sets no breakpoint until it reaches the next point of its old
-* waveform, so every source has a point at the start of the second write and stays flat until then.
+* Judged writes. WL rises about 0.5 ns into a write, and precharge, write mux and driver follow WL
+* down 1.5 ns later, with the next write's data. Precharge then runs for 6 ns, because 1.2 ns left
+* a half-selected bitline at 0.46 V at ss_cold.
 compose phase1 values 1.5 0.6 1
 compose phase2 values 1 1 0.6
-set wlpoints = ( 0 0 )
-set p1points = ( 0 0 )
-set accesspoints = ( 0 0 )
-set evenpoints = ( 0 0 )
-set oddpoints = ( 0 $&supply )
-let begin = 0.3n
+set plpoints = ( 0 $&supply $&judged $&supply )
+set p1points = ( 0 0 $&judged 0 )
+set accesspoints = ( 0 0 $&judged 0 )
+set evenpoints = ( 0 0 $&judged 0 )
+set oddpoints = ( 0 $&supply $&judged $&supply )
+let begin = judged
 let starts = vector(3)
 let evenlevel = 0
 let index = 0
 while index < 3
   let on0 = begin + 0.2n
   let on1 = on0 + edge
-  let wlat = begin + 1.5n
+  let wlat = on0 + edge/2 + ondelay
   let rbat = wlat + phase1[index]*t1
   let fallat = rbat + phase2[index]*t2
-  let wlon = wlat - ondelay - edge/2
-  let wlon1 = wlon + edge
   let p1off = rbat - p1delay - edge/2
   let p1off1 = p1off + edge
   let wloff = fallat - offdelay - edge/2
@@ -262,34 +269,32 @@ while index < 3
   let done1 = done + edge
   let evenlevel = supply - evenlevel
   let oddlevel = supply - evenlevel
-  set wlpoints = ( $wlpoints $&wlon 0 $&wlon1 $&supply $&wloff $&supply $&wloff1 0 )
-  set p1points = ( $p1points $&wlon 0 $&wlon1 $&supply $&p1off $&supply $&p1off1 0 )
+  set plpoints = ( $plpoints $&on0 $&supply $&on1 0 $&wloff 0 $&wloff1 $&supply )
+  set p1points = ( $p1points $&on0 0 $&on1 $&supply $&p1off $&supply $&p1off1 0 )
   set accesspoints = ( $accesspoints $&on0 0 $&on1 $&supply $&done $&supply $&done1 0 )
   set evenpoints = ( $evenpoints $&done $&oddlevel $&done1 $&evenlevel )
   set oddpoints = ( $oddpoints $&done $&evenlevel $&done1 $&oddlevel )
   let starts[index] = begin
-  let begin = done + 5n
+  let begin = done + 6n
   if index = 0
-    set wlpoints = ( $wlpoints $&begin 0 )
+    set plpoints = ( $plpoints $&begin $&supply )
     set p1points = ( $p1points $&begin 0 )
     set accesspoints = ( $accesspoints $&begin 0 )
     set evenpoints = ( $evenpoints $&begin $&evenlevel )
     set oddpoints = ( $oddpoints $&begin $&oddlevel )
-    alter @vaclk[pwl] = [ 0 0 1 0 ]
-    alter @vwlen[pwl] = [ $wlpoints ]
+    alter @vpl[pwl] = [ $plpoints ]
     alter @vwp1[pwl] = [ $p1points ]
-    alter @vpre[pwl] = [ $accesspoints ]
     alter @vwrite[pwl] = [ $accesspoints ]
     alter @veven[pwl] = [ $evenpoints ]
     alter @vodd[pwl] = [ $oddpoints ]
     let pause = done1 + 0.3n
     delete all
     stop when time > $&pause
-    tran 1n 400n 0 0.1n
+    resume
     meas tran firstrise when v(wl0)=$&half rise=1 td=$&on0
     meas tran firstrbrise when v(wlrb0)=$&half rise=1 td=$&wlat
     meas tran firstfall when v(wl0)=$&half fall=1 td=$&wlat
-    let ondelay = firstrise - wlon - edge/2
+    let ondelay = firstrise - on0 - edge/2
     let p1delay = firstrbrise - p1off - edge/2
     let offdelay = firstfall - wloff - edge/2
   end
@@ -299,9 +304,8 @@ let finish = begin
 let start1 = starts[0]
 let start2 = starts[1]
 let start3 = starts[2]
-alter @vwlen[pwl] = [ $wlpoints ]
+alter @vpl[pwl] = [ $plpoints ]
 alter @vwp1[pwl] = [ $p1points ]
-alter @vpre[pwl] = [ $accesspoints ]
 alter @vwrite[pwl] = [ $accesspoints ]
 alter @veven[pwl] = [ $evenpoints ]
 alter @vodd[pwl] = [ $oddpoints ]
@@ -309,6 +313,7 @@ delete all
 stop when time > $&finish
 resume
 
+wrdata cell_write_gen.txt v(wlg) v(wlrbg)
 wrdata cell_write.txt v(wl0) v(wlrb0) v(d0) v(d1) v(d2) v(d3)
 + v(bl0) v(blb0) v(bl1) v(blb1) v(bl2) v(blb2) v(bl3) v(blb3) v(bl4) v(blb4) v(bl5) v(blb5)
 + v(bl6) v(blb6) v(bl7) v(blb7) v(bl8) v(blb8) v(bl9) v(blb9) v(bl10) v(blb10) v(bl11) v(blb11)
@@ -317,7 +322,6 @@ wrdata cell_write.txt v(wl0) v(wlrb0) v(d0) v(d1) v(d2) v(d3)
 + v(xc5.q) v(xc5.qb) v(xc6.q) v(xc6.qb) v(xc7.q) v(xc7.qb) v(xc8.q) v(xc8.qb) v(xc9.q) v(xc9.qb)
 + v(xc10.q) v(xc10.qb) v(xc11.q) v(xc11.qb) v(xc12.q) v(xc12.qb) v(xc13.q) v(xc13.qb)
 + v(xc14.q) v(xc14.qb) v(xc15.q) v(xc15.qb)
-setplot const
 print t1 t2 start1 start2 start3 finish > cell_write_timing.txt
 rusage all
 .endc

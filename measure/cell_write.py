@@ -87,7 +87,8 @@ def difference(waves, cell):
 
 
 def check_held(waves, first):
-    """Row 0 is only read before the judged writes, so every cell must still hold its initial data."""
+    """Row 0 is only opened with its drivers off before the judged writes, so every cell must still
+    hold its initial data."""
     time = waves["time"]
     for cell in range(CELLS):
         dq = difference(waves, cell)

@@ -15,10 +15,17 @@ xeq bl preb blb vdd sg13_lv_pmos w=0.15u l=0.13u
 xrm bl rselb rdl vdd sg13_lv_pmos w=0.6u l=0.13u
 xrmb blb rselb rdlb vdd sg13_lv_pmos w=0.6u l=0.13u
 
-* write mux from the write pair: an NMOS passes the driver's low level
-* Wide, because a write of 0 at sf_cold needs BL within about 30 mV of ground while PGL conducts.
+* write mux from the write pair: a transmission gate with its own select inverter
+* The NMOS is wide, because a write of 0 at sf_cold needs BL within about 30 mV of ground while PGL
+* conducts. The PMOS half holds the other line at VDD. Through the NMOS alone the selected cell pulled
+* that line down to about 0.1 V in phase 1 at sf_cold, and a write of 1 then had to raise Q against
+* PGL in phase 2.
+xwsp wselb wsel vddp vdd sg13_lv_pmos w=0.3u l=0.13u
+xwsn wselb wsel vss vss sg13_lv_nmos w=0.15u l=0.13u
 xwm bl wsel wdl vss sg13_lv_nmos w=2.0u l=0.13u
 xwmb blb wsel wdlb vss sg13_lv_nmos w=2.0u l=0.13u
+xwmp bl wselb wdl vdd sg13_lv_pmos w=1u l=0.13u
+xwmbp blb wselb wdlb vdd sg13_lv_pmos w=1u l=0.13u
 
 * wire load: 16 rows of metal-2 bitline, about 40 um
 xwbl bl vss cparasitic c=8f

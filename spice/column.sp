@@ -4,12 +4,14 @@
 .include senseamp.sp
 
 * write driver on the write pair, three-state while wen is low
-* The stacked 2.4 um pull-downs act as one of about 1.2 um, next to the 2 um write mux.
+* The stacked 6 um pull-downs act as one of about 3 um. At sf_cold they hold the low bitline within
+* 40 mV of ground through the write mux, where 2.4 um left it at 65 mV and slowed a write of 0 that
+* already fights PUL. The pull-ups drive the high line through the write mux's PMOS half.
 .subckt wrdriver d wen wdl wdlb vdd vddp vss
-xdb d db vddp vdd vss inv
-xwenb wen wenb vddp vdd vss inv
-xdrv db wen wenb wdl vddp vdd vss tinv wn=2.4u wp=0.6u
-xdrvb d wen wenb wdlb vddp vdd vss tinv wn=2.4u wp=0.6u
+xdb d db vddp vdd vss inv wn=0.6u wp=1.2u
+xwenb wen wenb vddp vdd vss inv wn=0.6u wp=1.2u
+xdrv db wen wenb wdl vddp vdd vss tinv wn=6u wp=2.4u
+xdrvb d wen wenb wdlb vddp vdd vss tinv wn=6u wp=2.4u
 .ends
 
 .subckt column bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15

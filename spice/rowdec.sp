@@ -75,6 +75,8 @@ xdna wl ph vss vss sg13_lv_nmos w=0.3u l=0.13u
 xdnb wl pl vss vss sg13_lv_nmos w=1.6u l=0.13u
 
 * write assist: once WLRB falls in phase 1, this PMOS takes the word line to VDDP
+* Without it the word line took over 4 ns to pass 0.7 V at ss_cold, and a write of 0 had not
+* flipped by 0.6 T1 even without mismatch.
 xa wl wlrb vddp vdd sg13_lv_pmos w=2u l=0.13u
 
 * WLRB follows the row's own word line, so phase 1 can never open before WL is up

@@ -54,11 +54,11 @@ def build_schedule():
     for row in reversed(range(ROWS)):
         cycles.append({"kind": "read", "addr": diagonal_word(row)})
     preload[word_x], preload[word_y] = 0b0000, 0b1111
-    cycles.append({"kind": "write", "addr": word_x, "data": 0b1111})
+    # power-down entry and exit as the sequencer schedules them; pd_req is seen at the edge of the
+    # first of these writes, and the second is the last access of a user that registers ready
+    cycles.append({"kind": "write", "addr": word_x, "data": 0b1111, "pd_req": 1})
     cycles.append({"kind": "write", "addr": word_y, "data": 0b0000})
-    # power-down entry and exit as the sequencer schedules them
-    cycles += [{"kind": "idle"}, {"kind": "idle"},
-               {"kind": "idle", "iso": 1},
+    cycles += [{"kind": "idle", "iso": 1},
                {"kind": "idle", "switches_off": 1},
                {"kind": "idle"},
                {"kind": "idle", "weak_on": 1},
@@ -277,14 +277,13 @@ def deck(schedule):
              "",
              ".option klu",
              "",
-             "* Step control. With the default charge tolerance of 10 fC, ten times what a minimum gate moves,",
-             "* the truncation error let steps of 0.3 to 1 ns cross a chain of switching gates. The PSP devices",
-             "* have no Newton limiting, so the iterates then ran off by volts, reached NaN within ngspice's",
-             "* 100 iterations, and every retry at a shorter step started from that NaN. The runs stopped in",
-             "* the flops of ctrl about 2 ns after a clock edge at ss_cold: after 162 ns at 2 fC and after",
-             "* 587 ns at 1 fC. At 0.5 fC the steps stay short while the flops switch. A node tolerance of",
-             "* 10 uV saves the last Newton iteration on nodes that sit at 0 V.",
-             ".option chgtol=5e-16 vntol=1e-5",
+             "* Step control. The PSP devices have no Newton limiting, and ngspice retries a failed step from",
+             "* the failed iterate, so one Newton step that runs off to NaN ends the run. With the default",
+             "* charge tolerance of 10 fC, ten times what a minimum gate moves, steps of 0.3 to 1 ns crossed",
+             "* switching latches and did exactly that. 4 fC keeps each step to a fraction of a gate transition",
+             "* now that the latch and flop keepers no longer fight their inputs. A node tolerance of 10 uV",
+             "* saves the last Newton iteration on nodes that sit at 0 V.",
+             ".option chgtol=4e-15 vntol=1e-5",
              "",
              "vvdd vdd 0 {vdd}",
              "",

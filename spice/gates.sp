@@ -61,11 +61,17 @@ xp a enb y vb sg13_lv_pmos w={wp} l=0.13u
 .ends
 
 * latch, transparent while ck is low; q follows d
+* Keepers in the latch and flops are clocked inverters with long data devices (l=0.5u), so the
+* input gate overrides them while ck and ckb overlap. With minimum keepers, Newton steps across
+* that overlap ran off to NaN in whole-macro runs unless the charge tolerance was very tight.
 .subckt latl d ck q vp vb vss
 xckb ck ckb vp vb vss inv
 xtg d n1 ckb ck vb vss tgate
 xi1 n1 n2 vp vb vss inv
-xfb n2 ck ckb n1 vp vb vss tinv
+xkpa k1 n2 vp vb sg13_lv_pmos w=0.15u l=0.5u
+xkpe n1 ckb k1 vb sg13_lv_pmos w=0.15u l=0.13u
+xkne n1 ck k2 vss sg13_lv_nmos w=0.15u l=0.13u
+xkna k2 n2 vss vss sg13_lv_nmos w=0.15u l=0.5u
 xi2 n2 q vp vb vss inv
 .ends
 
@@ -73,10 +79,16 @@ xi2 n2 q vp vb vss inv
 .subckt dff d ck ckb q vp vb vss
 xtm d m1 ckb ck vb vss tgate
 xim m1 m2 vp vb vss inv
-xfm m2 ck ckb m1 vp vb vss tinv
+xfmpa fm1 m2 vp vb sg13_lv_pmos w=0.15u l=0.5u
+xfmpe m1 ckb fm1 vb sg13_lv_pmos w=0.15u l=0.13u
+xfmne m1 ck fm2 vss sg13_lv_nmos w=0.15u l=0.13u
+xfmna fm2 m2 vss vss sg13_lv_nmos w=0.15u l=0.5u
 xts m2 s1 ck ckb vb vss tgate
 xis s1 q vp vb vss inv
-xfs q ckb ck s1 vp vb vss tinv
+xfspa fs1 q vp vb sg13_lv_pmos w=0.15u l=0.5u
+xfspe s1 ck fs1 vb sg13_lv_pmos w=0.15u l=0.13u
+xfsne s1 ckb fs2 vss sg13_lv_nmos w=0.15u l=0.13u
+xfsna fs2 q vss vss sg13_lv_nmos w=0.15u l=0.5u
 .ends
 
 * rising-edge flop with asynchronous reset r (high); the reset also clears the master so that a
@@ -86,8 +98,14 @@ xckb ck ckb vp vb vss inv
 xrb r rb vp vb vss inv
 xtm d m1 ckb ck vb vss tgate
 xim m1 rb m2 vp vb vss nand2
-xfm m2 ck ckb m1 vp vb vss tinv
+xfmpa fm1 m2 vp vb sg13_lv_pmos w=0.15u l=0.5u
+xfmpe m1 ckb fm1 vb sg13_lv_pmos w=0.15u l=0.13u
+xfmne m1 ck fm2 vss sg13_lv_nmos w=0.15u l=0.13u
+xfmna fm2 m2 vss vss sg13_lv_nmos w=0.15u l=0.5u
 xts m2 s1 ck ckb vb vss tgate
 xis s1 r q vp vb vss nor2
-xfs q ckb ck s1 vp vb vss tinv
+xfspa fs1 q vp vb sg13_lv_pmos w=0.15u l=0.5u
+xfspe s1 ck fs1 vb sg13_lv_pmos w=0.15u l=0.13u
+xfsne s1 ckb fs2 vss sg13_lv_nmos w=0.15u l=0.13u
+xfsna fs2 q vss vss sg13_lv_nmos w=0.15u l=0.5u
 .ends

@@ -207,7 +207,7 @@ def test_decks_run_on_their_own_step_control():
     for schedule in (generator.build_schedule(), generator.build_powerdown_schedule()):
         deck = generator.deck(schedule)
         assert "pwl" in deck and "vmarks" not in deck and "noopiter" not in deck
-        assert ".option chgtol=4e-15" in deck
+        assert ".option chgtol=2e-15" in deck
         nodesets = [line for line in deck.splitlines() if line.startswith(".nodeset")]
         assert len(nodesets) == len(generator.read_idle_state())
 
@@ -223,3 +223,23 @@ def test_node_sets_only_on_nets_the_blocks_have(tmp_path, monkeypatch):
     deck = generator.deck(generator.build_powerdown_schedule())
     assert ".nodeset v(xmac.xctrl.ck)={vdd*1.0}" in deck
     assert "gone" not in deck
+
+
+def test_macro_schedule_keeps_the_pattern_and_one_power_down():
+    generator = load_generator()
+    cycles = generator.build_schedule()["cycles"]
+    writes = [(c["addr"], c["data"]) for c in cycles if c["kind"] == "write"]
+    diagonal = [(generator.diagonal_word(row), generator.diagonal_data(row)) for row in range(16)]
+    inverse = [(word, 0b1111 ^ data) for word, data in diagonal]
+    assert writes[:16] == diagonal and writes[16:32] == inverse
+    reads = [c for c in cycles if c["kind"] == "read"]
+    assert sorted(c["addr"] for c in reads[:16]) == sorted(word for word, _ in diagonal)
+    assert [c["expect"] for c in reads[16:32]] == [data for _, data in reversed(inverse)]
+    assert sum(1 for c in cycles if c.get("iso") == 1) == 1
+    assert sum(1 for c in cycles if c.get("switches_off")) == 1
+    order = [i for i, c in enumerate(cycles) if c.get("iso") == 1 or c.get("switches_off")
+             or c.get("weak_on") or c.get("main_on")]
+    assert [sorted(k for k in ("iso", "switches_off", "weak_on", "main_on") if k in cycles[i])
+            for i in order] == [["iso"], ["switches_off"], ["weak_on"], ["main_on"]]
+    after_wake = cycles[-2]
+    assert after_wake["kind"] == "read" and after_wake["expect"] == 0b1111

@@ -207,7 +207,7 @@ def test_decks_run_on_their_own_step_control():
     for schedule in (generator.build_schedule(), generator.build_powerdown_schedule()):
         deck = generator.deck(schedule)
         assert "pwl" in deck and "vmarks" not in deck and "noopiter" not in deck
-        assert ".option chgtol=2e-15" in deck
+        assert ".option chgtol=5e-16" in deck
         nodesets = [line for line in deck.splitlines() if line.startswith(".nodeset")]
         assert len(nodesets) == len(generator.read_idle_state())
 

@@ -62,8 +62,8 @@ xp a enb y vb sg13_lv_pmos w={wp} l=0.13u
 
 * latch, transparent while ck is low; q follows d
 * Keepers in the latch and flops are clocked inverters with long data devices (l=0.5u), so the
-* input gate overrides them while ck and ckb overlap. With minimum keepers, Newton steps across
-* that overlap ran off to NaN in whole-macro runs unless the charge tolerance was very tight.
+* input gate overrides them while ck and ckb overlap instead of fighting a keeper as strong as
+* itself. Short whole-macro runs then went through at twice the charge tolerance.
 .subckt latl d ck q vp vb vss
 xckb ck ckb vp vb vss inv
 xtg d n1 ckb ck vb vss tgate

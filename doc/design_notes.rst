@@ -155,9 +155,9 @@ In the clean-clone ``.ci/run`` of commit 37efe46, cell_write sample 147 at sf_co
 gave no figure. The bench stopped the same way in sample 103 at sf_cold before the replica word
 line changed. In the same run a write of 1 with phase 2 cut to 60% failed in ss_cold samples 29 (3
 cells) and 181 and in sf_cold sample 181, where the measured T2 was 1.37 to 1.68 ns instead of
-about 3 ns. Neither cause has been found in this session; both rows stay pending. The next steps
-are to find what shortens T2 in those samples (the phase-2 chain or the word-line fall) and to
-run sample 147 alone with the step history printed.
+about 3 ns. Both causes were found later. The short T2 came from the old bench (see "Short phase 2
+in cell_write came from the bench"), and the stop is the Newton failure of "Whole-macro runs
+stopped once a Newton step failed", met again in "cell_write stopped at the write assist" below.
 
 Short phase 2 in cell_write came from the bench
 -----------------------------------------------
@@ -221,3 +221,93 @@ Right after the data lines were split, column_read at tt gave 768.8 mV of bitlin
 of mux drains and wire and 8 fF of sense amplifier behind the open isolation, while the bitline fell
 at about 1 V/ns. The read mux is now 0.6 um. A PMOS read mux also stops passing a bitline that falls
 below about 0.5 V, so a bitline swing beyond about 0.3 V adds energy and no split.
+
+Latch and flop keepers fought their inputs
+------------------------------------------
+
+In short whole-macro runs (six cycles at ss_cold and at tt and 0.7 V) a charge tolerance of 2 to
+4 fC stopped the run about 2.4 ns after a falling clock edge, where the CS and WE latches open. The
+keepers were minimum clocked inverters as strong as the input transmission gate, so while ck and
+ckb overlapped the input fought its own keeper. The keepers of latl, dff and dffr now have long
+data devices (0.15/0.5 um) and minimum clock devices, so the input wins at once. The same short runs
+then went through at 4 fC and stopped only at 8 fC, at the same cost per point.
+
+A coarser charge tolerance stopped whole runs
+---------------------------------------------
+
+With the new keepers a whole macro run at 4 fC still stopped (tt at 0.7 V at 261.6 ns, ss_cold at
+1,437 ns), and at 2 fC the ss_cold run stopped at 1,072.4 ns, in a read. The last accepted step
+before the 4 fC stop carried the gated clocks and the flops' slave nodes through most of their
+swing. The decks stay at 0.5 fC, where every corner runs through. At that tolerance a write cycle
+takes about 300 time points and a read about 270, one gate transition after another over the first
+35 ns, and about 28% of the points are rejected by the truncation check. The whole-macro runs take
+about 30 Newton iterations per simulated nanosecond, which is 34 to 40 CPU-minutes a run instead of
+the 20 of the architecture. maxord, vntol and abstol changed the count by 3% at most.
+
+cell_write stopped at the write assist
+--------------------------------------
+
+With a charge tolerance of 1 fC, cell_write sample 98 at sf_cold stopped with "timestep too small"
+at 27.1 ns. Steps of 0.16 to 0.23 ns ran across the turn-on of the row driver's write assist, where
+WL and WLRB drive each other. The bench uses 0.5 fC, as the whole-macro decks do, and the same
+sample runs through.
+
+cell_write stopped after a pause inside a write
+-----------------------------------------------
+
+A version of the one-transient bench paused as WLRB rose to place the word-line fall. After the
+resume the steps grew to 163 ps into the start of a write of 1, and ss_cold sample 24 stopped at
+37.67 ns. The bench never pauses inside a write now. A calibration write on the judged row, with
+precharge on and the drivers off, gives the delays from the bench's sources to WL and WLRB on that
+row, and this also removed a 4 to 6% error in the judged phase 2 that a first guess from wlgen's own
+row had left.
+
+High write line sagged through the NMOS write mux
+-------------------------------------------------
+
+In sf_cold sample 171 the high bitline of a write of 1 fell to 75 to 82 mV through the NMOS-only
+write mux, because the selected cell pulled it down in phase 1 and the NMOS could not lift it back.
+The write of 1 had not flipped when WL fell. The write mux is now a transmission gate with its own
+select inverter, and the write driver's clocked inverters are 6 um and 2.4 um. The low bitline now
+sits at 35 to 41 mV at sf_cold instead of 59 to 64 mV, and the same cell flips at 0.32 T2.
+
+The write assist is needed
+--------------------------
+
+Without the row driver's write assist the word line took over 4 ns to pass 0.7 V at ss_cold,
+because the row driver's pull-up is narrow on purpose for the read. A write of 0 then had not
+flipped by 0.6 T1 even without mismatch. The assist stays, and the charge tolerance above keeps it
+from stopping runs.
+
+A write of 0 stalls at the cold corners
+---------------------------------------
+
+In cell_write at ss_cold and sf_cold (100 samples each), 18 of 200 cells had not flipped by 0.6 T1
+and finished in phase 2, the last at 0.66 T1, so the architecture's budget of 0.5 T1 is not met
+there, although no write fails. Q stops near 0.46 V against PUL while Qb sits 0.12 to 0.19 V below
+ground, pulled there by coupling as WLRB and Q fall. The cause lies in the cell (PGL against PUL
+and that coupling), not in the write driver. It is open.
+
+column_read stopped without its step cap
+----------------------------------------
+
+With the 0.2 ns step cap removed and the default charge tolerance, column_read sample 8 at sf_cold
+stopped with "timestep too small" at 68.65 ns, as the flops switched. The bench now uses the whole
+macro's charge tolerance, with no step cap. The default tolerance had also moved the mean SAE delay
+at sf_cold from 6.67 to 6.98 ns.
+
+Quarter-size replica lost the row's timing
+------------------------------------------
+
+The replica was cut from half to a quarter of a column and a row to save energy. With kread = 7 the
+trip gates on the replica bitline, which do not scale, stretched the pulse, and the bitline split
+rose to 433 mV at tt. Then a smaller pull-down in rowdec's line drivers let the replica lead the
+real word line, with a 0.66 ns pulse and 100 mV of split at tt. kread is now 9 with a 0.6 um replica
+pull-up, and the replica's line driver is scaled with rowdec's.
+
+Energy deck stopped on stale node sets
+--------------------------------------
+
+After rowdec's nets changed, the energy deck stopped with a node-set syntax error. The deck and the
+whole-macro decks are typed out again by their generators after any change of a block's nets, and
+the generators keep only node sets on nets that the blocks have.

@@ -15,12 +15,16 @@ Buses are written out bit by bit with the bit number appended (``wl0`` to ``wl15
      - Ports, in order
    * - bitcell7t
      - bl blb wl wlrb vdd vss
+   * - legperiph (in colleg)
+     - bl blb preb rselb wsel rdl rdlb wdl wdlb vdd vddp vss
    * - colleg
-     - bl blb wl0..wl15 wlrb0..wlrb15 preb rselb wsel dl dlb vdd vddp vss
+     - bl blb wl0..wl15 wlrb0..wlrb15 preb rselb wsel rdl rdlb wdl wdlb vdd vddp vss
    * - senseamp
-     - dl dlb preb sae wen iso out vdd vddp vss
+     - rdl rdlb preb sae iso out vdd vddp vss
+   * - wrdriver (in column)
+     - d wen wdl wdlb vdd vddp vss
    * - column
-     - bl blb wl0..wl15 wlrb0..wlrb15 preb rselb wsel dl dlb sae wen iso out d vdd vddp vss
+     - bl blb wl0..wl15 wlrb0..wlrb15 preb rselb wsel rdl rdlb wdl wdlb sae wen iso out d vdd vddp vss
    * - rowdec
      - a2 a3 a4 a5 wlen wp1 iso wl0..wl15 wlrb0..wlrb15 vdd vddp vss
    * - wlgen
@@ -49,6 +53,12 @@ Signals
      - read mux (active low) and write mux (active high) of column select s, only while aclk is high
    * - wen
      - write driver on, aclk and wr
+   * - rdl, rdlb
+     - read pair of a bit: the PMOS read mux joins the selected BL and BLB to it and to the sense
+       amplifier
+   * - wdl, wdlb
+     - write pair of a bit: the write driver drives it, and the transmission-gate write mux joins it
+       to the selected BL and BLB
    * - ar2..ar5, dr0..dr3
      - registered row address and write data
    * - wlen

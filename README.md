@@ -80,8 +80,9 @@ Two commands do the work on a fresh machine that has the tools below:
 | `make sim` | runs the macro bench at the typical corner and prints its figures |
 | `make test` | the test command: the pytest tests of the project's scripts, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
 
-`make sim` takes about an hour, because signoff also runs the 0.7 V stretch row of the macro.
-`make macro`, `make powerdown`, `make column_read`, `make sense_offset` and `make cell_write` run one
+`make sim` takes about 40 minutes on one core. `make crossings` runs cell_write, column_read and
+sense_offset without mismatch at the crossings of the ranges (slow and hot at 0.75 V, fast and cold,
+and the two mixed corners at 0.9 V) for doc/crossings.rst. `make macro`, `make powerdown`, `make column_read`, `make sense_offset` and `make cell_write` run one
 bench at one corner (`CORNER=ss_cold make cell_write`). `make netlists` types out the generated
 array, top and whole-macro benches again from their scripts.
 
@@ -96,7 +97,7 @@ and pytest, and `signoff`, the project's sign-off command. Only a run whose last
 |---|---|
 | `spice/` | one hand-written block per file, and `gen_netlists.py` with the array and top it generates |
 | `benches/` | ngspice benches; `gen_benches.py` generates the macro and powerdown decks and their schedules |
-| `measure/` | Python measurements that the benches call after a run |
+| `measure/` | Python measurements that the benches call after a run, and `cpu.py`, which tables ngspice's counts of a signoff run |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | block ports, design review table, design notes and CPU table |
 | `tests/` | pytest tests of the measurement code |

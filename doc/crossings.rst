@@ -98,9 +98,9 @@ column_read
      - 0
      - 0 (865.0)
 
-The splits at the fast crossings are about 1.5 times the nominal split at ff_hot and at tt, because
-at 0.9 V the replica's trip point and the cells' read current do not scale alike. They cost read
-energy, but read energy is specified at tt and 0.8 V only.
+At the three 0.9 V crossings the read-pair split is 275 to 339 mV, well above the aim of about
+200 mV, so reads there swing the bitlines further than needed. That costs energy but no margin, and
+read energy is specified at tt and 0.8 V only.
 
 sense_offset
 ------------

@@ -184,24 +184,33 @@ def array(top, y):
 # PMOS terminals on Metal4. Nets in None are stack nodes, left unrouted.
 # Each strip: (w, l, nodes, gates); len(nodes) == len(gates) + 1.
 GRID = 0.41
+LATCH_W = 0.4
 # Groups side by side, each with its NMOS and PMOS strips over the same stretch of the channel, so
 # that tracks stay short.
 GROUPS = [
-    # leg: write mux in two fingers a side; bitline precharge, equalizer and read mux
+    # leg: write mux (NMOS halves in two fingers) and its select inverter; bitline precharge,
+    # equalizer, read mux and the write mux's PMOS halves
     ([(1.0, 0.13, ["wdl", "bl", "wdl"], ["wsel", "wsel"]),
-      (1.0, 0.13, ["wdlb", "blb", "wdlb"], ["wsel", "wsel"])],
+      (1.0, 0.13, ["wdlb", "blb", "wdlb"], ["wsel", "wsel"]),
+      (0.15, 0.13, ["wselb", "vss"], ["wsel"])],
      [(0.2, 0.13, ["vddp", "bl"], ["preb"]),
       (0.15, 0.13, ["bl", "blb"], ["preb"]),
       (0.2, 0.13, ["blb", "vddp"], ["preb"]),
       (0.6, 0.13, ["rdl", "bl"], ["rselb"]),
-      (0.6, 0.13, ["blb", "rdlb"], ["rselb"])]),
-    # write driver: inverters, then the clocked inverters, their pull-downs in two fingers
-    ([(0.15, 0.13, ["db", "vss", "wenb"], ["d", "wen"]),
-      (1.2, 0.13, ["wdl", "wdl_stack", "vss", "wdl_stack", "wdl"], ["wen", "db", "db", "wen"]),
-      (1.2, 0.13, ["wdlb", "wdlb_stack", "vss", "wdlb_stack", "wdlb"], ["wen", "d", "d", "wen"])],
-     [(0.3, 0.13, ["db", "vddp", "wenb"], ["d", "wen"]),
-      (0.6, 0.13, ["vddp", None, "wdl"], ["db", "wenb"]),
-      (0.6, 0.13, ["vddp", None, "wdlb"], ["d", "wenb"])]),
+      (0.6, 0.13, ["blb", "rdlb"], ["rselb"]),
+      (1.0, 0.13, ["wdl", "bl"], ["wselb"]),
+      (1.0, 0.13, ["blb", "wdlb"], ["wselb"]),
+      (0.3, 0.13, ["wselb", "vddp"], ["wsel"])]),
+    # write driver: inverters, then the clocked inverters in fingers of 1.5 um (NMOS) and
+    # 1.2 um (PMOS)
+    ([(0.6, 0.13, ["db", "vss", "wenb"], ["d", "wen"]),
+      (1.5, 0.13, ["wdl", "wdl_n", "vss", "wdl_n", "wdl", "wdl_n", "vss", "wdl_n", "wdl"],
+       ["wen", "db", "db", "wen", "wen", "db", "db", "wen"]),
+      (1.5, 0.13, ["wdlb", "wdlb_n", "vss", "wdlb_n", "wdlb", "wdlb_n", "vss", "wdlb_n", "wdlb"],
+       ["wen", "d", "d", "wen", "wen", "d", "d", "wen"])],
+     [(1.2, 0.13, ["db", "vddp", "wenb"], ["d", "wen"]),
+      (1.2, 0.13, ["vddp", "wdl_p", "wdl", "wdl_p", "vddp"], ["db", "wenb", "wenb", "db"]),
+      (1.2, 0.13, ["vddp", "wdlb_p", "wdlb", "wdlb_p", "vddp"], ["d", "wenb", "wenb", "d"])]),
     # sense amplifier, mirrored about its latch so that a and b see the same wiring: the a-side
     # half of the output latch, the latch in common centroid (A B B A) between dummy gates with its
     # tail and the read-pair precharge, isolation and latch PMOS, then the b-side half
@@ -210,7 +219,7 @@ GROUPS = [
      [(0.3, 0.13, ["abar", "vddp"], ["a"]),
       (0.45, 0.13, ["rst", None, None, "vddp"], ["bbar", "a", "saeb"])]),
     (["dummy",
-      (0.5, 0.4, ["a", "tail", "b", "tail", "a"], ["b", "a", "a", "b"]),
+      (0.4, 0.3, ["a", "tail", "b", "tail", "a"], ["b", "a", "a", "b"]),
       "dummy",
       (0.3, 0.13, ["vss", "tail", "vss"], ["sae", "sae"])],
      [(0.4, 0.13, ["a", "rdl"], ["sae"]),
@@ -248,7 +257,7 @@ def strips(cell, x, y, specs, pmos, drops, height):
     for spec in specs:
         if spec == "dummy":
             # poly alone, at the pitch and length of the latch gates, off the diffusion
-            box(cell, "gatpoly", x - 0.2, y - sign * 0.18, x + 0.2, y + sign * (tallest + 0.18))
+            box(cell, "gatpoly", x - 0.15, y - sign * 0.18, x + 0.15, y + sign * (LATCH_W + 0.18))
             x += 2 * GRID
             continue
         w, length, nodes, gates = spec

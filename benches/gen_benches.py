@@ -197,6 +197,17 @@ SPICE = HERE.parent / "spice"
 CELL_NODE = re.compile(r"^xmac\.xarray\..*\.xc\d+\.")
 
 
+
+def pins_and_loads(schedule, load_supply):
+    """Deck lines of the pins' sources and of the Q loads on load_supply."""
+    lines = ["* pins through a source impedance with real edges"]
+    lines += [pin.card() for pin in stimulus(schedule)]
+    lines += ["", "* Q loads: a register input and its wire"]
+    for bit in range(4):
+        lines.append(f"xqload{bit} q{bit} qload{bit} {load_supply} {load_supply} 0 inv")
+        lines.append(f"xqwire{bit} q{bit} 0 cparasitic c=5f")
+    return lines
+
 def read_idle_state(path=None):
     """Node voltages of the idle macro as fractions of VDD, by node."""
     path = path or IDLE_STATE
@@ -290,14 +301,8 @@ def deck(schedule):
              "",
              "xmac clk cs we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3",
              "+ iso psw_weak_n psw_n vdd 0 crossvt7",
-             "",
-             "* pins through a source impedance with real edges"]
-    for pin in stimulus(schedule):
-        lines.append(pin.card())
-    lines += ["", "* Q loads: a register input and its wire"]
-    for bit in range(4):
-        lines.append(f"xqload{bit} q{bit} qload{bit} vdd vdd 0 inv")
-        lines.append(f"xqwire{bit} q{bit} 0 cparasitic c=5f")
+             ""]
+    lines += pins_and_loads(schedule, "vdd")
     lines += ["", "* idle state as the operating point's start, so that plain Newton converges in a few steps",
               "* (gmin stepping from scratch took about a minute)"]
     # a node set on a net that a block no longer has is a syntax error, so such nodes are left out

@@ -13,7 +13,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "spice"))
 
 from gen_benches import (PERIOD, Pin, cell_path, default_preload, finish_schedule, macro_nets,  # noqa: E402
-                         read_idle_state, stimulus)
+                         pins_and_loads, read_idle_state)
 from gen_netlists import split_ports  # noqa: E402
 
 # table rows of doc/energy.rst: group name and the split top's supply nets it sums
@@ -79,14 +79,8 @@ def deck(schedule):
     lines += ["",
               "xmac clk cs we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3",
               Pin.wrap("+ iso psw_weak_n psw_n " + " ".join(ports) + " 0 crossvt7_split"),
-              "",
-              "* pins through a source impedance with real edges"]
-    for pin in stimulus(schedule):
-        lines.append(pin.card())
-    lines += ["", "* Q loads: a register input and its wire"]
-    for bit in range(4):
-        lines.append(f"xqload{bit} q{bit} qload{bit} vdd_qload vdd_qload 0 inv")
-        lines.append(f"xqwire{bit} q{bit} 0 cparasitic c=5f")
+              ""]
+    lines += pins_and_loads(schedule, "vdd_qload")
     lines += ["", "* idle state as the operating point's start, as in the whole-macro decks"]
     nets = macro_nets(top="crossvt7_split")
     for node, fraction in read_idle_state().items():

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading the specification and the plan. Nothing was
 simulated in that review. Each finding below names its failing case, the fix that is in the design,
 and the bench or run that covers it. The status says whether that bench has shown the fix at the
-corners where it runs. A second reading of the plan added the cases C1 and C2.
+corners where it runs. A second reading of the plan added the cases C1 and C2, and a review of the first landing added
+R14 to R17.
 
 .. list-table::
    :header-rows: 1
@@ -21,32 +22,32 @@ corners where it runs. A second reading of the plan added the cases C1 and C2.
        granted hides failures. Verdicts are taken after WL falls, T1 and T2 are measured in the run,
        and the write is also run with T2 cut to 60%.
      - cell_write: write_fails, write_fails_short_t2 (rows write_margin, write_t2_short)
-     - Open: write_fails is 0 in 999 of 1,000 runs (sf_cold sample 147 stops early); write_fails_short_t2 is 1 to 3 in three samples at ss_cold and sf_cold (pending)
+     - Met: write_fails and write_fails_short_t2 are 0 in 200 samples at each of tt, ss_cold, ff_hot, sf_cold and fs_hot (the clean-clone CI run of commit b6ff857), with no run stopped
    * - R2
      - high
      - A read right after a write of 0 found DL still low. The sense amplifier precharges and
        equalizes DL and DLB on PREB.
      - column_read after a write of opposite data (split_mv); macro errors
-     - Met: column_read reads right after a write of 0 at all five corners (30 samples each), and the macro reads right after writes at tt, ff_hot, sf_cold and fs_hot; the ss_cold macro run stops early (pending)
+     - Met: column_read reads right after a write of 0 at all five corners (30 samples each), and the macro reads right after writes with errors 0 at all five corners and at 0.7 V (the clean-clone CI run of commit b6ff857)
    * - R3
      - medium
      - With the isolation open in a write, Q followed the data lines. The isolation is open only in
        a read until SAE, and the output latch takes data only while SAE is high.
      - macro: Q checked through every write and deselected cycle (errors)
-     - Met: no Q change outside a read in the macro at tt, ff_hot, sf_cold, fs_hot and 0.7 V; the ss_cold run stops early (pending)
+     - Met: no Q change outside a read in the macro at all five corners and at 0.7 V (the clean-clone CI run of commit b6ff857)
    * - R4
      - medium
      - A short phase 1 also flips half-selected cells, because their bitlines have not sagged when
        WLRB rises. Half-selected cells are counted at 60% and 150% of T1, and read disturb is counted.
      - cell_write: halfselect_flips, halfselect_flips_short; column_read: disturb_flips
-     - Met where run: halfselect_flips and halfselect_flips_short are 0 in 999 of 1,000 runs (sf_cold sample 147 stops early, pending) and disturb_flips is 0 in all 150
+     - Met: halfselect_flips and halfselect_flips_short are 0 in 200 samples at each of the five corners, and disturb_flips is 0 in all 150 column_read runs (the clean-clone CI run of commit b6ff857)
    * - R5
      - medium
      - An access clock set by CLK and cleared by done fires again while CLK is still high. The
        access flop has D tied high, is clocked by the gated CLK and is reset by done or ISO, and the
        reset clears its master as well.
      - macro: word-line pulses counted per cycle (errors)
-     - Met: exactly one word-line pulse in every access cycle and none in deselected cycles, macro at tt, ff_hot, sf_cold, fs_hot and 0.7 V; the ss_cold run stops early (pending)
+     - Met: exactly one word-line pulse in every access cycle and none in deselected cycles, macro at all five corners and at 0.7 V (the clean-clone CI run of commit b6ff857)
    * - R6
      - high
      - ISO rising at entry edge 1 cut the last write short. ISO rises at edge 2 and the switches open
@@ -60,7 +61,7 @@ corners where it runs. A second reading of the plan added the cases C1 and C2.
        edge and before the next, reads toggle every bit, words are preloaded with the complement of
        their first write, ISO resets the output latch, and the first read after wake returns 1111.
      - macro errors and access_ns; powerdown wake_ns
-     - Met at tt, ff_hot, sf_cold, fs_hot and 0.7 V. These checks caught a wrong first read after the write pass at sf_cold, whose cause (SAE before the word line was up after an address change) is fixed; the ss_cold run stops early (pending)
+     - Met at all five corners and at 0.7 V (the clean-clone CI run of commit b6ff857). These checks caught a wrong first read after the write pass at sf_cold, whose cause (SAE before the word line was up after an address change) is fixed
    * - R8
      - high
      - The power-down itself was never simulated, and pins held high could back-power VDDP. The
@@ -68,13 +69,13 @@ corners where it runs. A second reading of the plan added the cases C1 and C2.
        powerdown bench runs entry, collapse, a dwell with every input high and CLK running, and wake
        in one transient.
      - powerdown: pd_current_ua, errors, wl_peak_mv (row wl_peak)
-     - Met: pd_current_ua at most 0.48 uA (ff_hot), powerdown errors 0 and wl_peak_mv at most 12.2 mV at five corners
+     - Met: pd_current_ua at most 0.464 uA (ff_hot), powerdown errors 0 and wl_peak_mv at most 6.9 mV at five corners (the clean-clone CI run of commit b6ff857)
    * - R9
      - medium
      - The wake budget was miscounted. The wake takes three cycles, release is the fall of pd_req
        1 ns after an edge, and wake_ns runs to the first read of a user that registers ready.
      - powerdown: wake_ns; the sequencer in d_cosim once it exists
-     - Met: wake_ns 251.6 to 260.6 ns at five corners; the sequencer is not built yet
+     - Met: wake_ns 252.2 to 265.1 ns at five corners (the clean-clone CI run of commit b6ff857); the sequencer is not built yet
    * - R10
      - medium
      - cell_write counts could pass on a stale measure or a flat margin. T1 and T2 crossings are
@@ -87,19 +88,52 @@ corners where it runs. A second reading of the plan added the cases C1 and C2.
      - CI time could not close. The CPU table of the architecture bounds every run, cell_write has
        real cells only in the selected row, and faults run on short benches.
      - doc/cpu.rst, measured from the logs
-     - Open: CI is about three times over the CPU table (doc/cpu.rst)
+     - Open: see R16
    * - R12
      - high
      - Read energy under-budgeted the control. Flops are minimal custom ones, data flops are clocked
        only by writes, and the phase chains are gated off in a read.
      - macro: read_energy_fj (row read_energy)
-     - Open: 763 fJ at tt against 400 fJ (pending), because the bitlines swing nearly fully before SAE
+     - Met: 397.5 fJ at tt (the clean-clone CI run of commit b6ff857); the blocks are still over their own budgets (pending, energy_budgets)
    * - R13
      - medium
      - The split budget contradicted the energy and SAE budgets. The SAE delay is set from
        column_read at the slow corners and the word line is ended directly by SAE.
      - column_read: split_mv (goal split_over_offset); macro read_energy_fj
-     - Partly: WL ends on SAE, and the replica word line now copies the row driver and its load so that SAE follows the real word line; read energy is over (pending)
+     - Met: least read-pair split of 30 samples 106.2 mV (ss_cold) to 242.2 mV (ff_hot), at least 8.2 times the largest offset sigma (12.96 mV, ff_hot), and read energy 397.5 fJ at tt (the clean-clone CI run of commit b6ff857)
+   * - R14
+     - high
+     - The shared data lines made every read swing the bitlines to ground, and read energy was
+       763 fJ. Read and write pairs are separate, a PMOS read mux joins the bitlines to the read
+       pair, the replica is a quarter of a column and a row and times SAE for about 200 mV on the
+       read pair, and only the selected predecode line driver switches.
+     - macro: read_energy_fj (row read_energy); column_read split figures; doc/energy.rst
+     - Met: 397.5 fJ at tt, and the split rows at five corners with 30 samples (the clean-clone CI run of commit b6ff857); the blocks'
+       own budgets are open (pending)
+   * - R15
+     - high
+     - The whole-macro runs converged only under forced short steps. The PSP devices have no Newton
+       limiting, so a long step across a switching latch failed for good; the decks now run on the
+       circuit's own step control with a 0.5 fC charge tolerance, node sets of the idle state, and
+       keepers that never fight their latch's input.
+     - macro and powerdown at five corners, with no step-mark source; counts in doc/cpu.rst
+     - Met: macro at five corners and 0.7 V and powerdown at five corners run through with errors 0
+       (the clean-clone CI run of commit b6ff857)
+   * - R16
+     - high
+     - CI took 115 of its 120 minutes. One transient per cell_write run, no process renicing, the
+       whole-macro rows first in the locked file, and the CPU table of the architecture.
+     - doc/cpu.rst and the wall time of the clean-clone .ci/run
+     - Open: the whole-macro runs take 36 to 38 CPU-minutes each and a cell_write run about 12 s,
+       against 20 minutes and 3 s (pending, ci_cost)
+   * - R17
+     - high
+     - cell_write judged the write with a driver that the design does not have. It instantiates the
+       design's write driver, the legs' periphery and the row driver, with the other rows as loads.
+     - cell_write's rows on the design's write path; the design note on the write margin before and
+       after
+     - Met: the four cell_write rows give 0 in 200 samples at each of the five corners on the design's
+       write path (the clean-clone CI run of commit b6ff857)
    * - C1
      - high
      - CS could only act by gating the access clock, and a plain CLK and CS gate starts an access

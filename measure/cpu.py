@@ -26,17 +26,20 @@ def counts(text):
 
 
 def collect(folder):
-    """Per bench: the list of (run name, counts) of every run.log under folder/spec."""
+    """Per bench: the list of (run name, counts) of every run.log under folder/spec, or the reason
+    why a bench's logs give no counts."""
     benches = {}
     logs = sorted(Path(folder).glob("spec/*/*/run.log"))
     if not logs:
         raise ValueError(f"no run logs under {folder}/spec")
     for log in logs:
         bench, run = log.parts[-3], log.parts[-2]
+        if isinstance(benches.get(bench), str):
+            continue
         try:
             benches.setdefault(bench, []).append((run, counts(log.read_text(errors="replace"))))
         except ValueError as error:
-            raise ValueError(f"{log}: {error}") from None
+            benches[bench] = f"no counts in {run}/run.log ({error})"
     return benches
 
 
@@ -44,6 +47,9 @@ def table(benches):
     rows = ["   * - Bench\n     - Runs\n     - CPU-min in all\n     - Longest run, s\n"
             "     - Its iterations\n     - Its time points (rejected)"]
     for bench, runs in sorted(benches.items()):
+        if isinstance(runs, str):
+            rows.append(f"   * - {bench}\n     - \n     - \n     - {runs}\n     - \n     - ")
+            continue
         name, worst = max(runs, key=lambda item: item[1]["seconds"])
         total = sum(item[1]["seconds"] for item in runs) / 60
         rows.append(f"   * - {bench}\n     - {len(runs)}\n     - {total:.1f}\n     - {worst['seconds']:.1f} ({name})\n"

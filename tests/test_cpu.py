@@ -39,3 +39,13 @@ def test_table_sums_and_picks_the_longest_either_order(tmp_path):
 def test_no_logs_fails(tmp_path):
     with pytest.raises(ValueError):
         cpu.collect(tmp_path)
+
+
+def test_bench_without_counts_is_named(tmp_path):
+    fake_run(tmp_path, "macro", "tt", 30.0)
+    folder = tmp_path / "spec" / "sense_offset" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("offset_mv = 1.0\n")
+    text = cpu.table(cpu.collect(tmp_path))
+    assert "no counts in tt/run.log" in text
+    assert "30.0 (tt)" in text

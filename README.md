@@ -36,40 +36,43 @@ stay on VDD and keep the data.
 
 ## Results
 
-Every figure below comes from the schematic (transistor level with estimated wire loads, no
-extracted layout yet) and from the clean-clone `.ci/run` of commit 37efe46 (the same circuits and
-benches as this commit), which ended `SIGNOFF FAIL` because four cell_write rows and a project row
-had failed without a pending row; those rows are in `signoff/pending` now. The table lists the
-specification's rows, met or not. `signoff/pending` holds every row that is not met and every part
-that is not built yet.
+Every figure below comes from the schematic (transistor level with estimated wire loads; the
+column's layout is not part of the configuration yet) and from the clean-clone `.ci/run` of commit
+b6ff857, which ended `SIGNOFF OPEN` after 3,561 s of wall time. Its circuits and benches are those of
+this commit. Mismatch rows give the least or the sigma over their samples. `signoff/pending` holds
+every row that is not met and every part that is not built yet.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
 | pattern_typical (macro.errors) | 0 | 0 | tt | met |
-| pattern (macro.errors) | 0 | 0 at tt, ff_hot, sf_cold, fs_hot; the ss_cold run stops at 187.7 ns (time step too small) | five corners | not met (pending) |
-| access_time (macro.access_ns) | at most 25 ns | 8.06 ns | sf_cold (2.81 at ff_hot, 5.71 at tt); ss_cold gives no figure | not met (pending) |
-| wake_read (powerdown.wake_ns) | at most 400 ns | 261.4 ns | ss_cold (251.8 to 261.4 over five corners) | met |
-| bitline_split (column_read.split_mv, least of 30) | budget 90 mV | 517.9 mV | least over five corners | met (stretch) |
-| sense_offset_sigma (sense_offset.offset_mv, 50 samples) | budget 15 mV | 7.99 mV | worst corner | met (stretch) |
-| split_over_offset (goal) | at least 6 | 64.8 | worst split over worst sigma | met |
-| write_margin, half_select (cell_write, 200 samples) | 0 | 0 in 999 of 1,000 runs; sf_cold sample 147 stops at 74.2 ns | five corners | not met (pending) |
-| read_energy (macro.read_energy_fj) | at most 400 fJ | 763.0 fJ | tt | not met (pending) |
-| powerdown_current (powerdown.pd_current_ua) | at most 2 uA | 0.48 uA | ff_hot | met |
+| pattern (macro.errors) | 0 | 0 | five corners | met |
+| access_time (macro.access_ns) | at most 25 ns | 16.18 ns | ss_cold (3.20 at ff_hot, 6.85 at tt) | met |
+| wake_read (powerdown.wake_ns) | at most 400 ns | 265.1 ns | ss_cold (252.2 to 265.1 over five corners) | met |
+| bitline_split (column_read.split_mv, least of 30) | budget 90 mV | 108.4 mV | ss_cold | met (budget) |
+| sense_offset_sigma (sense_offset.offset_mv, 50 samples) | budget 15 mV | 12.96 mV | ff_hot (11.31 to 12.96) | met (budget) |
+| split_over_offset (goal) | at least 6 | 8.36 | least split over largest sigma | met |
+| write_margin (cell_write.write_fails, 200 samples) | 0 | 0 | five corners, 0.75 V | met |
+| half_select (cell_write.halfselect_flips, 200 samples) | 0 | 0 | five corners, 0.75 V | met |
+| read_energy (macro.read_energy_fj) | at most 400 fJ | 397.5 fJ | tt | met |
+| powerdown_current (powerdown.pd_current_ua) | at most 2 uA | 0.464 uA | ff_hot | met |
 | powerdown_retention (powerdown.errors) | 0 | 0 | five corners | met |
 | model_access, sequencer rows | | not built | | pending |
-| pattern_0v7 (stretch) | 0 | 0 (access 9.64 ns) | tt, 0.7 V | printed only |
-| read_energy_stretch | at most 200 fJ | 763.0 fJ | tt | printed only |
+| pattern_0v7 (stretch) | 0 | 0 (access 11.80 ns) | tt, 0.7 V | met (stretch) |
+| read_energy_stretch | at most 200 fJ | 397.5 fJ | tt | missed (stretch) |
 
 Rows of the design review, held in the project's configuration:
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| write_t2_short (cell_write.write_fails_short_t2) | 0 | 1 to 3 in ss_cold samples 29 and 181 and sf_cold sample 181; 0 in 996 runs | not met (pending) |
-| halfselect_short (cell_write.halfselect_flips_short) | 0 | 0 in 999 of 1,000 runs | not met (pending: sf_cold sample 147 stops) |
+| write_t2_short (cell_write.write_fails_short_t2) | 0 | 0 in 200 samples at five corners | met |
+| halfselect_short (cell_write.halfselect_flips_short) | 0 | 0 in 200 samples at five corners | met |
 | read_disturb (column_read.disturb_flips) | 0 | 0 in 30 samples at five corners | met |
-| wl_peak (powerdown.wl_peak_mv) | at most 50 mV | 12.2 mV (sf_cold) | met |
-| data_line_split (column_read.dl_split_mv), stretch | budget 90 mV | 129.8 mV (ss_cold) | printed only |
-| dl_split_over_offset (goal) | at least 6 | 16.2 | met |
+| wl_peak (powerdown.wl_peak_mv) | at most 50 mV | 6.86 mV (sf_cold) | met |
+| data_line_split (column_read.dl_split_mv, least of 30) | 90 mV | 106.2 mV (ss_cold) | met (stretch) |
+| dl_split_over_offset (goal) | at least 6 | 8.19 | met |
+
+The read energy by block, the crossings of the ranges and the CPU cost of each bench are in
+`doc/energy.rst`, `doc/crossings.rst` and `doc/cpu.rst`.
 
 ## Using it
 

@@ -48,8 +48,8 @@ every row that is not met and every part that is not built yet.
 | pattern (macro.errors) | 0 | 0 | five corners | met |
 | access_time (macro.access_ns) | at most 25 ns | 16.18 ns | ss_cold (3.20 at ff_hot, 6.85 at tt) | met |
 | wake_read (powerdown.wake_ns) | at most 400 ns | 265.1 ns | ss_cold (252.2 to 265.1 over five corners) | met |
-| bitline_split (column_read.split_mv, least of 30) | budget 90 mV | 108.4 mV | ss_cold | met (budget) |
-| sense_offset_sigma (sense_offset.offset_mv, 50 samples) | budget 15 mV | 12.96 mV | ff_hot (11.31 to 12.96) | met (budget) |
+| bitline_split (column_read.split_mv, least of 30) | budget 90 mV | 108.4 mV | ss_cold | met (stretch row) |
+| sense_offset_sigma (sense_offset.offset_mv, 50 samples) | budget 15 mV | 12.96 mV | ff_hot (11.31 to 12.96) | met (stretch row) |
 | split_over_offset (goal) | at least 6 | 8.36 | least split over largest sigma | met |
 | write_margin (cell_write.write_fails, 200 samples) | 0 | 0 | five corners, 0.75 V | met |
 | half_select (cell_write.halfselect_flips, 200 samples) | 0 | 0 | five corners, 0.75 V | met |

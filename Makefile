@@ -4,8 +4,9 @@ CONFIG := signoff/crossvt7.toml
 CORNER ?= tt
 BENCHES := macro powerdown column_read sense_offset cell_write
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: sim test netlists pytest signoff crossings $(BENCHES)
+.PHONY: sim test netlists pytest layout signoff crossings $(BENCHES)
 
 # macro bench at typical and 0.8 V alone, figures printed
 sim:
@@ -29,13 +30,18 @@ netlists:
 	$(PYTHON) spice/gen_netlists.py
 	$(PYTHON) benches/gen_benches.py
 
+# the column's GDS, built from its script and never committed
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/column.py build/layout/column.gds
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff:
+signoff: layout
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-test: pytest signoff
+test: pytest layout signoff

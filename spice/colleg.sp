@@ -27,9 +27,6 @@ xwmb blb wsel wdlb vss sg13_lv_nmos w=2.0u l=0.13u
 xwmp bl wselb wdl vdd sg13_lv_pmos w=1u l=0.13u
 xwmbp blb wselb wdlb vdd sg13_lv_pmos w=1u l=0.13u
 
-* wire load: 16 rows of metal-2 bitline, about 40 um
-xwbl bl vss cparasitic c=8f
-xwblb blb vss cparasitic c=8f
 .ends
 
 .subckt colleg bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlrb0 wlrb1 wlrb2 wlrb3 wlrb4 wlrb5 wlrb6 wlrb7 wlrb8 wlrb9 wlrb10 wlrb11 wlrb12 wlrb13 wlrb14 wlrb15

@@ -25,9 +25,4 @@ xleg bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl1
 xwd d wen wdl wdlb vdd vddp vss wrdriver
 xsa rdl rdlb preb sae iso out vdd vddp vss senseamp
 
-* read and write pairs run across the four legs of the bit, about 15 um each
-xwrdl rdl vss cparasitic c=3f
-xwrdlb rdlb vss cparasitic c=3f
-xwwdl wdl vss cparasitic c=3f
-xwwdlb wdlb vss cparasitic c=3f
 .ends

@@ -86,6 +86,8 @@ def array(split=False):
         f".subckt {name} {word_lines}",
         f"+ preb {bus('rselb', SELECTS)} {bus('wsel', SELECTS)} sae wen iso",
         f"+ {bus('d', BITS)} {bus('so', BITS)} {column_supplies} vss",
+        "* The drawn column brings its own wiring. Each undrawn leg gets the metal-2 bitline wire of",
+        "* 16 rows, about 40 um.",
     ]
     for bit in range(BITS):
         lines.append("")
@@ -102,6 +104,9 @@ def array(split=False):
                 f"xleg{leg} bl{leg} blb{leg} {word_lines} preb rselb{select} wsel{select}"
                 f" rdl{bit} rdlb{bit} wdl{bit} wdlb{bit} {leg_supplies} vss colleg"
             )
+            lines += [f"xw{net}{leg} {net}{leg} vss cparasitic c=8f" for net in ("bl", "blb")]
+        lines.append("* the read and write pairs' run across the three undrawn legs, about 11 um")
+        lines += [f"xw{net}{bit} {net}{bit} vss cparasitic c=2.5f" for net in ("rdl", "rdlb", "wdl", "wdlb")]
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

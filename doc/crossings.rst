@@ -14,8 +14,8 @@ Every crossing writes, reads and senses correctly. No failure was found.
 cell_write
 ----------
 
-Counts are failing cells of the 16 in the row, margins the least signed Q - Qb toward the intended
-value at the verdict instant, in mV.
+Counts are failing cells of the 16 in the row, judged 0.5 ns before the next write. Margins are
+the least signed Q - Qb toward the intended value at the end of the phase that does the work, in mV.
 
 .. list-table::
    :header-rows: 1

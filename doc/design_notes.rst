@@ -282,9 +282,11 @@ from stopping runs.
 A write of 0 stalls at the cold corners
 ---------------------------------------
 
-In cell_write at ss_cold and sf_cold (100 samples each), 18 of 200 cells had not flipped by 0.6 T1
-and finished in phase 2, the last at 0.66 T1, so the architecture's budget of 0.5 T1 is not met
-there, although no write fails. Q stops near 0.46 V against PUL while Qb sits 0.12 to 0.19 V below
+In cell_write at ss_cold and sf_cold (100 samples each, on the write path before the replica was
+cut to a quarter), 18 of 200 cells had not flipped by 0.6 T1 and finished in phase 2, the last at
+0.66 T1. In the clean-clone CI run of commit b6ff857 (200 samples a corner) 31 samples at ss_cold
+and 27 at sf_cold have a negative write margin at 0.6 T1. The architecture's budget of 0.5 T1 is
+therefore not met there, although no write fails. Q stops near 0.46 V against PUL while Qb sits 0.12 to 0.19 V below
 ground, pulled there by coupling as WLRB and Q fall. The cause lies in the cell (PGL against PUL
 and that coupling), not in the write driver. It is open.
 

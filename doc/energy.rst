@@ -52,11 +52,12 @@ any change of a block's nets, because a node set on a net that no longer exists 
 Results
 -------
 
-The figures below come from the energy bench at tt on this design, with the transmission-gate
-write mux and the 6 um write driver in, run folder ``build/lead_energy`` (``signoff sim
+The figures below come from the energy bench at tt on the blocks of commit d697aec, with the
+transmission-gate write mux and the 6 um write driver in but before the latch keepers of ctrl's
+flops were changed, run folder ``build/lead_energy`` (``signoff sim
 signoff/crossvt7.toml energy --corner tt --samples 0``, 238.7 s of analysis, 10,161 Newton iterations,
 no read error). Before the write path was changed the same bench gave 402.7 fJ (run folder
-``build/energy/e_final``), so the write mux's PMOS half adds about 1 fJ to a read.
+``build/energy/e_final``), so the write-path change adds about 1 fJ to a read.
 The previous design is the same bench on the read path with a half-scale replica and pass-gate low
 predecode (479.0 fJ, run folder ``build/energy/en_base``, with step marks); the first cut's column
 is from the earlier table (767.8 fJ).
@@ -106,8 +107,9 @@ is from the earlier table (767.8 fJ).
      - 404
 
 The single reads took 380 to 442 fJ; the highest is the read of word 63, which changes both high
-address bits. The macro bench at tt on the same design gives read_energy_fj = 397.5 fJ over its 34
-reads (run folder ``build/lead_tt``, errors 0, access_ns 6.85), 1.5% below the energy bench's mean.
+address bits. The macro bench at tt with the new keepers gives read_energy_fj = 397.5 fJ over its 34 reads
+(the clean-clone CI run of commit b6ff857, and the same figure in run folder ``build/lead_tt``;
+errors 0, access_ns 6.85), 1.5% below the energy bench's mean.
 
 A scratch run of the same deck with every commented section of ctrl, wlgen, senseamp and the
 predecoder on its own source (before the last ctrl resizing, run folder ``build/energy/t_S2``, not

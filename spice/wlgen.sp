@@ -81,11 +81,10 @@ xsae saen sae vddp vdd vss inv wn=0.6u wp=1.2u
 xwp1 p1end wrb wlenb wp1 vddp vdd vss nor3 wn=0.3u wp=0.9u
 
 * Phase chains, entered only in a write. N1 = 5 delay stages from c0 to p1end and N2 = 8 from p1end
-* to p2end. In cell_write at 0.75 V (100 samples at ss_cold and sf_cold, 40 at tt, ff_hot and fs_hot)
-* T2 runs from 2.0 ns (ff_hot) to 4.4 ns (ss_cold), and a write of 1 crosses at most 0.31 T2 after
-* WLRB rises (median 0.13 to 0.22 T2). A write of 0 crosses a median 0.21 to 0.42 T1 after WL
-* rises. At ss_cold and at sf_cold, 18 of 200 cells each had not flipped by 0.6 T1 and finished in
-* phase 2, the last at 0.66 T1, because Q stalls near 0.45 V against PUL while Qb sits below ground.
+* to p2end. In cell_write at 0.75 V (200 samples a corner) T1 runs from 2.7 ns (ff_hot) to 7.5 ns
+* (ss_cold) and T2 from 1.8 ns to 4.4 ns. At ss_cold and sf_cold a write of 0 in about one sample in
+* seven has not flipped by 0.6 T1, because Q stalls against PUL while Qb sits below ground, and it
+* then finishes in phase 2.
 * Keep N1 odd and N2 even for polarity, or change ld for finer steps.
 xc0 trip wr c0 vddp vdd vss nand2
 xp11 c0 p11 vddp vdd vss dly

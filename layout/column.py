@@ -58,7 +58,9 @@ R1 = 2.95
 R2 = 3.65
 QB_GATE_X = 2.42
 Q_GATE_X = 1.48
-BL_X, VSS_LEFT_X, VDD_X, VSS_RIGHT_X, BLB_X = 0.85, 0.2, 1.97, 3.5, 4.0
+# Supplies run on Metal4 over the cells, because beside the bitlines on Metal2 they made half of
+# the bitlines' wiring capacitance.
+BL_X, VSS_LEFT_X, VDD_X, VSS_RIGHT_X, BLB_X = 1.05, 0.2, 1.97, 3.1, 4.0
 
 
 def bitcell():
@@ -124,14 +126,16 @@ def bitcell():
     box(cell, "metal1", R2 + 0.07, ROW[0] - 0.13, BLB_X + 0.145, ROW[0] + 0.13)
     box(cell, "metal1", PMOS, ROW[4] - 0.16, PMOS + 0.3, ROW[4] + 0.16)
     via1(cell, BL_X, ROW[0])
-    via1(cell, VSS_LEFT_X, ROW[4])
-    via1(cell, VDD_X, ROW[4])
-    via1(cell, VSS_RIGHT_X, ROW[6])
+    stack_via(cell, VSS_LEFT_X, ROW[4], 4)
+    stack_via(cell, VDD_X, ROW[4], 4)
+    stack_via(cell, VSS_RIGHT_X, ROW[6], 4)
     via1(cell, BLB_X, ROW[0])
     top = ROW[0] + 0.255
     bottom = top - CELL_PITCH
-    for x in (BL_X, VSS_LEFT_X, VDD_X, VSS_RIGHT_X, BLB_X):
+    for x in (BL_X, BLB_X):
         box(cell, "metal2", x - 0.1, bottom, x + 0.1, top)
+    for x in (VSS_LEFT_X, VDD_X, VSS_RIGHT_X):
+        box(cell, "metal4", x - 0.1, bottom, x + 0.1, top)
 
     box(cell, "nwell", PMOS - 0.31, bottom, PMOS + 0.61, top)
     return cell
@@ -150,12 +154,14 @@ def taprow():
         box(cell, "activ", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
         box(cell, "psd", x - 0.28, y - 0.28, x + 0.28, y + 0.28)
         contact(cell, x, y, (0.18, 0.18))
-        via1(cell, x, y)
+        stack_via(cell, x, y, 4)
     box(cell, "activ", VDD_X - 0.2, y - 0.25, VDD_X + 0.2, y + 0.25)
     contact(cell, VDD_X, y, (0.18, 0.18))
-    via1(cell, VDD_X, y)
-    for x in (BL_X, VSS_LEFT_X, VDD_X, VSS_RIGHT_X, BLB_X):
+    stack_via(cell, VDD_X, y, 4)
+    for x in (BL_X, BLB_X):
         box(cell, "metal2", x - 0.1, -TAP_PITCH, x + 0.1, 0)
+    for x in (VSS_LEFT_X, VDD_X, VSS_RIGHT_X):
+        box(cell, "metal4", x - 0.1, -TAP_PITCH, x + 0.1, 0)
     box(cell, "nwell", PMOS - 0.31, -TAP_PITCH, PMOS + 0.61, 0)
     return cell
 
@@ -194,12 +200,12 @@ GROUPS = [
       (1.0, 0.13, ["wdlb", "blb", "wdlb"], ["wsel", "wsel"]),
       (0.15, 0.13, ["wselb", "vss"], ["wsel"])],
      [(0.2, 0.13, ["vddp", "bl"], ["preb"]),
-      (0.15, 0.13, ["bl", "blb"], ["preb"]),
-      (0.2, 0.13, ["blb", "vddp"], ["preb"]),
       (0.6, 0.13, ["rdl", "bl"], ["rselb"]),
-      (0.6, 0.13, ["blb", "rdlb"], ["rselb"]),
       (1.0, 0.13, ["wdl", "bl"], ["wselb"]),
+      (0.15, 0.13, ["bl", "blb"], ["preb"]),
       (1.0, 0.13, ["blb", "wdlb"], ["wselb"]),
+      (0.6, 0.13, ["blb", "rdlb"], ["rselb"]),
+      (0.2, 0.13, ["blb", "vddp"], ["preb"]),
       (0.3, 0.13, ["wselb", "vddp"], ["wsel"])]),
     # write driver: inverters, then the clocked inverters in fingers of 1.5 um (NMOS) and
     # 1.2 um (PMOS)
@@ -243,6 +249,11 @@ P_STRIPS = [spec for _, p_strips in GROUPS for spec in p_strips]
 RAILS = {"vss", "vddp"}
 PORTS = {"bl", "blb", "preb", "rselb", "wsel", "rdl", "rdlb", "wdl", "wdlb", "sae", "wen", "iso", "out", "d"}
 TRACK_PITCH = 0.42
+# Rows of their own, between grounded shields (None). The latch pair has a row on each side of the
+# channel, joined once, so that its many drops stay short and do not run beside each other.
+TOP_ROWS = [None, "rdl", "rdlb", None, "a", "b", None]
+BOTTOM_ROWS = [None, "a", "b", None]
+SPLIT = {"a", "b"}
 
 
 def tallest(specs):
@@ -324,9 +335,12 @@ def periphery(top, y, x_start, array_lines):
             spans.setdefault(net, []).extend(place[0] for place in places)
         x = max(n_end, p_end)
     layout.delete_cell(scratch.cell_index())
-    track_rows = []
-    track_of = {}
-    for net in sorted(spans, key=lambda net: min(spans[net])):
+    # Each half of the read pair and of the latch pair sees the same wiring, and no clock runs
+    # beside them. Their drops cross the channel, so each pair sits next to the row it reaches.
+    track_rows = [float("inf")] * len(TOP_ROWS)
+    top_of = {net: k for k, net in enumerate(TOP_ROWS) if net}
+    track_of = dict(top_of)
+    for net in sorted(set(spans) - set(track_of), key=lambda net: min(spans[net])):
         left = min(spans[net])
         for k, row_end in enumerate(track_rows):
             if row_end + 0.15 + 0.21 + 0.15 <= left:
@@ -336,8 +350,16 @@ def periphery(top, y, x_start, array_lines):
             track_rows.append(0)
         track_rows[k] = max(max(spans[net]), left + 0.45)
         track_of[net] = k
+    shields = [k for k, net in enumerate(TOP_ROWS) if net is None]
+    for net in BOTTOM_ROWS:
+        if net:
+            track_of[net] = len(track_rows)
+        else:
+            shields.append(len(track_rows))
+        track_rows.append(float("inf"))
     first_track = p_pad - 0.8
     track_y = {net: first_track - TRACK_PITCH * k for net, k in track_of.items()}
+    p_track_y = {net: first_track - TRACK_PITCH * top_of[net] for net in SPLIT}
     n_pad = first_track - TRACK_PITCH * len(track_rows) - 0.3
     n_edge = n_pad - tallest(N_STRIPS) - 0.45
     x = x_start
@@ -346,7 +368,7 @@ def periphery(top, y, x_start, array_lines):
         _, p_end = strips(top, x, p_edge, p_strips, True, drops, tallest(P_STRIPS))
         x = max(n_end, p_end)
     vss_rail = n_edge - 0.6
-    right = x
+    right = end = x + 0.4
 
     # rails: Metal1 0.4 um, with ties under VSS and VDD
     for rail in (vdd_rail, vddp_rail, vss_rail):
@@ -362,27 +384,57 @@ def periphery(top, y, x_start, array_lines):
     box(top, "psd", x_start - 0.5, p_edge + 0.3, right, p_edge - 0.75 - max(spec[0] for spec in P_STRIPS if spec != "dummy"))
 
     # drops and tracks
+    def target(net, pmos):
+        return p_track_y[net] if pmos and net in SPLIT else track_y[net]
+
     for net, places in drops.items():
         for x, ty, pmos in places:
             stack_via(top, x, ty, 4 if pmos else 2)
             layer = "metal4" if pmos else "metal2"
-            box(top, layer, x - 0.1, ty, x + 0.1, track_y[net])
+            box(top, layer, x - 0.1, ty, x + 0.1, target(net, pmos))
             via = "via3" if pmos else "via2"
-            box(top, via, x - 0.095, track_y[net] - 0.095, x + 0.095, track_y[net] + 0.095)
-            if pmos:
-                box(top, "metal4", x - 0.1, track_y[net] - 0.145, x + 0.1, track_y[net] + 0.145)
-            else:
-                box(top, "metal2", x - 0.1, track_y[net] - 0.145, x + 0.1, track_y[net] + 0.145)
+            ry = target(net, pmos)
+            box(top, via, x - 0.095, ry - 0.095, x + 0.095, ry + 0.095)
+            box(top, layer, x - 0.1, ry - 0.145, x + 0.1, ry + 0.145)
     for net, x in array_lines.items():
         box(top, "metal2", x - 0.1, y, x + 0.1, track_y[net] - 0.145)
         box(top, "via2", x - 0.095, track_y[net] - 0.095, x + 0.095, track_y[net] + 0.095)
         drops.setdefault(net, []).append((x, 0, False))
-    for net, places in drops.items():
-        xs = [x for x, _, _ in places]
+
+    # links of the split rows, on Metal2 where no NMOS drop is, a micron apart
+    n_xs = [x for places in drops.values() for x, _, pmos in places if not pmos]
+    links = {}
+    for net in sorted(SPLIT):
+        xs = [x for x, _, pmos in drops[net] if not pmos]
+        middle = sum(xs) / len(xs)
+        free = [x_start + GRID * i for i in range(int((right - x_start) / GRID))]
+        free = [x for x in free if min(abs(x - other) for other in n_xs) > 0.3
+                and all(abs(x - link) > 1.0 for link in links.values())]
+        links[net] = x = min(free, key=lambda x: abs(x - middle))
+        box(top, "metal2", x - 0.1, track_y[net] - 0.145, x + 0.1, p_track_y[net] + 0.145)
+        for ry in (track_y[net], p_track_y[net]):
+            box(top, "via2", x - 0.095, ry - 0.095, x + 0.095, ry + 0.095)
+
+    def track(net, xs, ry):
         left, right = min(xs) - 0.15, max(max(xs) + 0.15, min(xs) + 0.6)
-        box(top, "metal3", left, track_y[net] - 0.1, right, track_y[net] + 0.1)
+        box(top, "metal3", left, ry - 0.1, right, ry + 0.1)
+
+    for net, places in drops.items():
+        if net in SPLIT:
+            track(net, [x for x, _, pmos in places if pmos] + [links[net]], p_track_y[net])
+            track(net, [x for x, _, pmos in places if not pmos] + [links[net]], track_y[net])
+            continue
+        xs = [x for x, _, _ in places]
+        track(net, xs, track_y[net])
         if net in PORTS:
             label(top, "metal3", net, min(xs), track_y[net])
+    # shields, tied to the VSS rail past the last strip
+    for k in shields:
+        shield_y = first_track - TRACK_PITCH * k
+        box(top, "metal3", x_start - 0.3, shield_y - 0.1, end, shield_y + 0.1)
+        box(top, "via2", end - 0.295, shield_y - 0.095, end - 0.105, shield_y + 0.095)
+        box(top, "metal2", end - 0.3, vss_rail, end - 0.1, shield_y + 0.145)
+        via1(top, end - 0.2, vss_rail)
     label(top, "metal1", "vdd", -0.3, vdd_rail)
     label(top, "metal1", "vddp", -0.3, vddp_rail)
     label(top, "metal1", "vss", -0.3, vss_rail)
@@ -394,10 +446,10 @@ def main(path):
     bottom = array(top, 0)
     vdd_rail, vss_rail = periphery(top, bottom, 4.8, {"bl": BL_X, "blb": BLB_X})
     for x in (VSS_LEFT_X, VSS_RIGHT_X):
-        box(top, "metal2", x - 0.1, vss_rail, x + 0.1, bottom)
-        via1(top, x, vss_rail)
-    box(top, "metal2", VDD_X - 0.1, vdd_rail, VDD_X + 0.1, bottom)
-    via1(top, VDD_X, vdd_rail)
+        box(top, "metal4", x - 0.1, vss_rail, x + 0.1, bottom)
+        stack_via(top, x, vss_rail, 4)
+    box(top, "metal4", VDD_X - 0.1, vdd_rail, VDD_X + 0.1, bottom)
+    stack_via(top, VDD_X, vdd_rail, 4)
     layout.write(path)
 
 

@@ -86,8 +86,9 @@ def array(split=False):
         f".subckt {name} {word_lines}",
         f"+ preb {bus('rselb', SELECTS)} {bus('wsel', SELECTS)} sae wen iso",
         f"+ {bus('d', BITS)} {bus('so', BITS)} {column_supplies} vss",
-        "* The drawn column brings its own wiring. Each undrawn leg gets the metal-2 bitline wire of",
-        "* 16 rows, about 40 um.",
+        "* The block files carry no wire. Every leg's bitlines get the metal-2 wire of 16 rows (about",
+        "* 40 um), and each bit's read and write pairs their run across four legs (about 15 um). The",
+        "* drawn column's own extraction is not yet used here.",
     ]
     for bit in range(BITS):
         lines.append("")
@@ -98,6 +99,7 @@ def array(split=False):
             f" rdl{bit} rdlb{bit} wdl{bit} wdlb{bit}"
             f" sae wen iso so{bit} d{bit} {column_supplies} vss {column}"
         )
+        lines += [f"xw{net}{first} {net}{first} vss cparasitic c=8f" for net in ("bl", "blb")]
         for select in range(1, SELECTS):
             leg = SELECTS * bit + select
             lines.append(
@@ -105,8 +107,7 @@ def array(split=False):
                 f" rdl{bit} rdlb{bit} wdl{bit} wdlb{bit} {leg_supplies} vss colleg"
             )
             lines += [f"xw{net}{leg} {net}{leg} vss cparasitic c=8f" for net in ("bl", "blb")]
-        lines.append("* the read and write pairs' run across the three undrawn legs, about 11 um")
-        lines += [f"xw{net}{bit} {net}{bit} vss cparasitic c=2.5f" for net in ("rdl", "rdlb", "wdl", "wdlb")]
+        lines += [f"xw{net}{bit} {net}{bit} vss cparasitic c=3f" for net in ("rdl", "rdlb", "wdl", "wdlb")]
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

@@ -313,3 +313,36 @@ Energy deck stopped on stale node sets
 After rowdec's nets changed, the energy deck stopped with a node-set syntax error. The deck and the
 whole-macro decks are typed out again by their generators after any change of a block's nets, and
 the generators keep only node sets on nets that the blocks have.
+
+Drawn column far heavier than its wire estimates
+------------------------------------------------
+
+The first drawn column (layout/column.py) is clean in the kit's DRC deck and matches its schematic,
+but its extraction carries much more wiring than the schematic's estimates. With the extracted
+column in column_read (tt, nominal) the read-pair split fell to 114.9 mV, against 247.7 mV on the
+schematic, and in the column bench (signoff/column.toml) the column read 0 for a stored 1 at
+ss_cold. Three changes to the drawing were tried, each checked with `signoff run
+signoff/column.toml`:
+
+1. The VSS lines moved away from the bitlines and the bitline devices were grouped at the start of
+   the periphery, which took the bitlines from 19.0 and 21.7 fF to 17.1 and 16.9 fF. The shield
+   rows below brought them back to 21.4 and 20.3 fF, so VSS and VDD now run on Metal4 over the
+   cells (20.1 and 19.9 fF in the end). Most of the rest is the Metal3 run and the drops through
+   the periphery's channel.
+2. The read pair had 18.4 against 9.6 fF, with 8.2 fF from rdl to the precharge clock beside it. It
+   now runs on rows of its own between grounded shields: 17.2 against 16.0 fF, and no clock beside
+   it.
+3. The latch nodes had 17.6 against 13.5 fF, and 7.8 to 9.0 fF between them once they shared a
+   shielded pair of rows, because their interleaved drops crossed the whole channel side by side.
+   Each now has a row next to the NMOS and a row next to the PMOS, joined once: 19.6 and 18.7 fF,
+   5.0 fF between them.
+
+At ss_cold the latch now decides right within 2 ns of SAE, but a, abar, set and the other gate
+nodes of the sense amplifier carry 12 to 20 fF each, against a few fF in the schematic, so set rises
+only after SAE has fallen and the output latch keeps its old value. Doubling the latch and tail
+devices in the extracted netlist by hand (a scratch run, not kept) resolved the latch by 46 ns but
+set still reached only 0.2 V by 48 ns. The cause is the drawing style: every device is a strip of
+its own on a 0.41 um grid, and every net a Metal3 row of one channel of 20 rows under a 55 um wide
+periphery. The fix is a periphery drawn pitch-matched to the legs with local wiring, the sense
+amplifier above all. Until then the macro's benches keep the column's schematic with the wire
+estimates, which the array now adds since the block files carry no wire.

@@ -74,6 +74,31 @@ Rows of the design review, held in the project's configuration:
 The read energy by block, the crossings of the ranges and the CPU cost of each bench are in
 `doc/energy.rst`, `doc/crossings.rst` and `doc/cpu.rst`.
 
+### The drawn column
+
+`layout/column.py` draws one column with klayout.db: 16 cells with a tap row every eight, the
+precharge and equalizer, one mux leg, the write driver and the sense amplifier, whose latch pair is
+common-centroid (A B B A) between dummy gates. The cells are 5.15 by 2.4 um with the bitlines on
+Metal2 and the supplies on Metal4. The periphery stands in strips of NMOS and PMOS around a channel
+of Metal3 rows, in which the read pair and the latch pair have shielded rows of their own.
+`signoff/column.toml` checks it in the kit's DRC deck, matches it against `spice/column.sp` and
+simulates the extracted netlist (capacitance only) in a short bench, a write of 0 and reads of 1
+and 0 with the controls from sources through two inverters each. The figures below are from
+`signoff run signoff/column.toml` on this commit (nominal, no mismatch).
+
+| Check or row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| DRC (kit deck, no density) | 0 errors | 0 | | | met |
+| LVS against spice/column.sp | match | match | | | met |
+| column_write_read (column.errors) | 0 | 0 | 1 | 0 | missed at ss_cold (pending) |
+| column_split (column.dl_split_mv) | at least 90 mV | 239.1 | 149.3 | 373.4 | met |
+
+The drawn periphery carries far more wiring than the schematic's estimates (bitlines about 20 fF
+against 8, sense-amplifier nodes 12 to 20 fF against a few), and at ss_cold the sense amplifier sets
+its output latch too late. The whole-macro benches therefore still simulate the schematic column
+with the estimates until the periphery is redrawn; `doc/design_notes.rst` has the figures and the
+three changes tried. The picture is `doc/column_layout.png`, made by `layout/picture.py`.
+
 ## Using it
 
 Two commands do the work on a fresh machine that has the tools below:
@@ -87,10 +112,11 @@ Two commands do the work on a fresh machine that has the tools below:
 sense_offset without mismatch at the crossings of the ranges (slow and hot at 0.75 V, fast and cold,
 and the two mixed corners at 0.9 V) for doc/crossings.rst. `make macro`, `make powerdown`, `make column_read`, `make sense_offset` and `make cell_write` run one
 bench at one corner (`CORNER=ss_cold make cell_write`). `make netlists` types out the generated
-array, top and whole-macro benches again from their scripts.
+array, top and whole-macro benches again from their scripts. `make layout` builds the column's GDS
+in `build/layout/` from its script; the GDS is never committed.
 
 The project needs ngspice 45 with OSDI, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy
-and pytest, and `signoff`, the project's sign-off command. Only a run whose last line is
+and pytest, KLayout's Python module (`klayout`, under `$PYTHON_EXE` if that is set), and `signoff`, the project's sign-off command. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in
 `signoff/pending`, which `make test` prints.
 
@@ -101,6 +127,7 @@ and pytest, and `signoff`, the project's sign-off command. Only a run whose last
 | `spice/` | one hand-written block per file, and `gen_netlists.py` with the array and top it generates |
 | `benches/` | ngspice benches; `gen_benches.py` generates the macro and powerdown decks and their schedules |
 | `measure/` | Python measurements that the benches call after a run, and `cpu.py`, which tables ngspice's counts of a signoff run |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | the column's klayout.db script and the script of its picture |
+| `signoff/` | the configurations (the macro's and the drawn column's), the locked limits and the pending list |
 | `doc/` | block ports, design review table, design notes and CPU table |
 | `tests/` | pytest tests of the measurement code |

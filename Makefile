@@ -6,7 +6,7 @@ BENCHES := macro powerdown column_read sense_offset cell_write
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: sim test netlists pytest layout signoff crossings $(BENCHES)
+.PHONY: sim test netlists pytest layout rules signoff crossings $(BENCHES)
 
 # macro bench at typical and 0.8 V alone, figures printed
 sim:
@@ -35,6 +35,10 @@ layout:
 	mkdir -p build/layout
 	$(KLAYOUT_PYTHON) layout/column.py build/layout/column.gds
 
+# our own measurement of LU.b and the wide-metal spacing, beside the kit's DRC
+rules: layout
+	$(KLAYOUT_PYTHON) layout/kit_rules.py build/layout/column.gds
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -44,4 +48,4 @@ signoff: layout
 	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-test: pytest layout signoff
+test: pytest layout rules signoff

@@ -346,3 +346,13 @@ its own on a 0.41 um grid, and every net a Metal3 row of one channel of 20 rows 
 periphery. The fix is a periphery drawn pitch-matched to the legs with local wiring, the sense
 amplifier above all. Until then the macro's benches keep the column's schematic with the wire
 estimates, which the array now adds since the block files carry no wire.
+
+Wide-metal spacing hidden by shielding
+--------------------------------------
+
+Our first cut of the wide-metal spacing measurement used KLayout's separation check between a metal
+layer and its own wide part, which shields by default. Two wide lines side by side then showed no
+space at all, because each line's copy in the wide layer hid the gap: a small DRC script of ours
+found 0 violations for two 1 um lines 0.2 um apart over 3 um, and 2 without shielding. The script
+now measures without shielding and drops a pair only where other metal lies between its edges. We
+have not run this case on the kit's own deck.

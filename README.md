@@ -90,6 +90,8 @@ and 0 with the controls from sources through two inverters each. The figures bel
 |---|---|---|---|---|---|
 | DRC (kit deck, no density) | 0 errors | 0 | | | met |
 | LVS against spice/column.sp | match | match | | | met |
+| LU.b, own script (`make rules`) | N+ within 20 um of a tie | 9.887 um | | | met |
+| wide-metal spacing, own script | 0 violations | 0 | | | met |
 | column_write_read (column.errors) | 0 | 0 | 1 | 0 | missed at ss_cold (pending) |
 | column_split (column.dl_split_mv) | at least 90 mV | 239.1 | 149.3 | 373.4 | met |
 
@@ -113,7 +115,9 @@ sense_offset without mismatch at the crossings of the ranges (slow and hot at 0.
 and the two mixed corners at 0.9 V) for doc/crossings.rst. `make macro`, `make powerdown`, `make column_read`, `make sense_offset` and `make cell_write` run one
 bench at one corner (`CORNER=ss_cold make cell_write`). `make netlists` types out the generated
 array, top and whole-macro benches again from their scripts. `make layout` builds the column's GDS
-in `build/layout/` from its script; the GDS is never committed.
+in `build/layout/` from its script; the GDS is never committed. `make rules` measures two of the
+kit's rules on it with `layout/kit_rules.py`, our own script (LU.b and the spacing beside wide
+metal), which `make test` runs before signoff.
 
 The project needs ngspice 45 with OSDI, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy
 and pytest, KLayout's Python module (`klayout`, under `$PYTHON_EXE` if that is set), and `signoff`, the project's sign-off command. Only a run whose last line is

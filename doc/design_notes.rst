@@ -350,9 +350,8 @@ estimates, which the array now adds since the block files carry no wire.
 Wide-metal spacing hidden by shielding
 --------------------------------------
 
-Our first cut of the wide-metal spacing measurement used KLayout's separation check between a metal
-layer and its own wide part, which shields by default. Two wide lines side by side then showed no
-space at all, because each line's copy in the wide layer hid the gap: a small DRC script of ours
+KLayout's separation check between a metal layer and its own wide part shields by default, and with
+shielding two wide lines side by side show no space at all, because each line's copy in the wide layer hid the gap: a small DRC script of ours
 found 0 violations for two 1 um lines 0.2 um apart over 3 um, and 2 without shielding. The script
 now measures without shielding and drops a pair only where other metal lies between its edges. We
 have not run this case on the kit's own deck.

@@ -101,6 +101,11 @@ its output latch too late. The whole-macro benches therefore still simulate the 
 with the estimates until the periphery is redrawn; `doc/design_notes.rst` has the figures and the
 three changes tried. The picture is `doc/column_layout.png`, made by `layout/picture.py`.
 
+`signoff/column.toml` also plants three faults, each a patch in `tests/faults/` that signoff applies
+to a copy: Via1 drawn with too little Metal1 around it (DRC must fail), the leg's read mux wired
+crosswise in the schematic and the drawing alike (column_split must fail), and the latch pair's
+length changed in the schematic alone (LVS must fail). All three are caught in the run above.
+
 ## Using it
 
 Two commands do the work on a fresh machine that has the tools below:

@@ -2,6 +2,7 @@
 
 Run with KLayout's Python (klayout.db): python3 layout/column.py OUT.gds
 """
+import math
 import sys
 
 import klayout.db as db
@@ -217,43 +218,15 @@ GROUPS = [
      [(1.2, 0.13, ["db", "vddp", "wenb"], ["d", "wen"]),
       (1.2, 0.13, ["vddp", "wdl_p", "wdl", "wdl_p", "vddp"], ["db", "wenb", "wenb", "db"]),
       (1.2, 0.13, ["vddp", "wdlb_p", "wdlb", "wdlb_p", "vddp"], ["d", "wenb", "wenb", "d"])]),
-    # sense amplifier, mirrored about its latch so that a and b see the same wiring: the a-side
-    # half of the output latch, the latch in common centroid (A B B A) between dummy gates with its
-    # tail and the read-pair precharge, isolation and latch PMOS, then the b-side half
-    ([(0.15, 0.13, ["abar", "vss"], ["a"]),
-      (0.15, 0.13, ["rst", "vss", "rst", "vss"], ["bbar", "a", "saeb"])],
-     [(0.3, 0.13, ["abar", "vddp"], ["a"]),
-      (0.45, 0.13, ["rst", None, None, "vddp"], ["bbar", "a", "saeb"])]),
-    (["dummy",
-      (0.4, 0.3, ["a", "tail", "b", "tail", "a"], ["b", "a", "a", "b"]),
-      "dummy",
-      (0.3, 0.13, ["vss", "tail", "vss"], ["sae", "sae"])],
-     [(0.4, 0.13, ["a", "rdl"], ["sae"]),
-      (0.15, 0.13, ["rdl", "vddp", "rdlb"], ["preb", "preb"]),
-      (0.4, 0.13, ["rdlb", "b"], ["sae"]),
-      (0.3, 0.13, ["a", "vddp", "b"], ["b", "a"])]),
-    ([(0.15, 0.13, ["vss", "set", "vss", "set"], ["saeb", "b", "abar"]),
-      (0.15, 0.13, ["vss", "bbar"], ["b"])],
-     [(0.45, 0.13, ["vddp", None, None, "set"], ["saeb", "b", "abar"]),
-      (0.3, 0.13, ["vddp", "bbar"], ["b"])]),
-    # output stage
-    ([(0.15, 0.13, ["saeb", "vss"], ["sae"]),
-      (0.15, 0.13, ["out", "vss", "out", "vss"], ["rst", "iso", "outb"]),
-      (0.15, 0.13, ["outb", "vss", "outb"], ["set", "out"])],
-     [(0.3, 0.13, ["saeb", "vddp"], ["sae"]),
-      (0.6, 0.13, ["vddp", None, None, "out"], ["rst", "iso", "outb"]),
-      (0.6, 0.13, ["vddp", None, "outb"], ["set", "out"])]),
 ]
 N_STRIPS = [spec for n_strips, _ in GROUPS for spec in n_strips]
 P_STRIPS = [spec for _, p_strips in GROUPS for spec in p_strips]
 RAILS = {"vss", "vddp"}
 PORTS = {"bl", "blb", "preb", "rselb", "wsel", "rdl", "rdlb", "wdl", "wdlb", "sae", "wen", "iso", "out", "d"}
 TRACK_PITCH = 0.42
-# Rows of their own, between grounded shields (None). The latch pair has a row on each side of the
-# channel, joined once, so that its many drops stay short and do not run beside each other.
-TOP_ROWS = [None, "rdl", "rdlb", None, "a", "b", None]
-BOTTOM_ROWS = [None, "a", "b", None]
-SPLIT = {"a", "b"}
+# The read pair has rows of its own, between grounded shields (None), so that both halves see the
+# same wiring and no clock runs beside them.
+TOP_ROWS = [None, "rdl", "rdlb", None, "preb"]
 
 
 def tallest(specs):
@@ -324,22 +297,32 @@ def periphery(top, y, x_start, array_lines):
     p_pad = p_edge - tallest(P_STRIPS) - 0.45
     # Tracks share a row where their spans do not overlap: a first pass on a scratch cell gives
     # every terminal's x, which does not depend on the rows' heights.
+    # The sense amplifier sits right after the leg, so that the read pair stays short, and the write
+    # driver's tracks pass over it on Metal3.
+    leg_end = x_start
     scratch = layout.create_cell("scratch")
     spans = {net: [x] for net, x in array_lines.items()}
+    starts = []
     x = x_start
-    for n_strips, p_strips in GROUPS:
+    for index, (n_strips, p_strips) in enumerate(GROUPS):
+        starts.append(x)
         found = {}
         _, n_end = strips(scratch, x, 0, n_strips, False, found, 1)
         _, p_end = strips(scratch, x, 0, p_strips, True, found, 1)
         for net, places in found.items():
             spans.setdefault(net, []).extend(place[0] for place in places)
         x = max(n_end, p_end)
+        if index == 0:
+            junction = x + 0.4
+            sa_x0 = junction + 0.6
+            sa_right = sa_x0 + GRID * len(SA_SLOTS)
+            x = sa_right + 1.0
     layout.delete_cell(scratch.cell_index())
-    # Each half of the read pair and of the latch pair sees the same wiring, and no clock runs
-    # beside them. Their drops cross the channel, so each pair sits next to the row it reaches.
+    end = x + 0.4
+    for net in SA_PORTS:
+        spans.setdefault(net, []).append(junction)
     track_rows = [float("inf")] * len(TOP_ROWS)
-    top_of = {net: k for k, net in enumerate(TOP_ROWS) if net}
-    track_of = dict(top_of)
+    track_of = {net: k for k, net in enumerate(TOP_ROWS) if net}
     for net in sorted(set(spans) - set(track_of), key=lambda net: min(spans[net])):
         left = min(spans[net])
         for k, row_end in enumerate(track_rows):
@@ -350,29 +333,28 @@ def periphery(top, y, x_start, array_lines):
             track_rows.append(0)
         track_rows[k] = max(max(spans[net]), left + 0.45)
         track_of[net] = k
-    shields = [k for k, net in enumerate(TOP_ROWS) if net is None]
-    for net in BOTTOM_ROWS:
-        if net:
-            track_of[net] = len(track_rows)
-        else:
-            shields.append(len(track_rows))
-        track_rows.append(float("inf"))
     first_track = p_pad - 0.8
     track_y = {net: first_track - TRACK_PITCH * k for net, k in track_of.items()}
-    p_track_y = {net: first_track - TRACK_PITCH * top_of[net] for net in SPLIT}
     n_pad = first_track - TRACK_PITCH * len(track_rows) - 0.3
     n_edge = n_pad - tallest(N_STRIPS) - 0.45
-    x = x_start
-    for n_strips, p_strips in GROUPS:
-        _, n_end = strips(top, x, n_edge, n_strips, False, drops, tallest(N_STRIPS))
-        _, p_end = strips(top, x, p_edge, p_strips, True, drops, tallest(P_STRIPS))
-        x = max(n_end, p_end)
+    for x, (n_strips, p_strips) in zip(starts, GROUPS):
+        strips(top, x, n_edge, n_strips, False, drops, tallest(N_STRIPS))
+        strips(top, x, p_edge, p_strips, True, drops, tallest(P_STRIPS))
     vss_rail = n_edge - 0.6
-    right = end = x + 0.4
+
+    # sense amplifier, on the read pair's and preb's rows where they leave the channel
+    sa_rows = {net: track_of[net] for net in SA_PORTS if net in track_of}
+    _, sa_vss_rail = sense_amp(top, sa_x0, p_edge, vddp_rail, first_track, sa_rows)
+    for net in sa_rows:
+        via2_at(top, junction, track_y[net])
+    for strap in (sa_x0 - 1.1, sa_right + 0.5):
+        box(top, "metal1", strap - 0.2, vss_rail - 0.2, strap + 0.2, sa_vss_rail + 0.2)
+    right = end
 
     # rails: Metal1 0.4 um, with ties under VSS and VDD
-    for rail in (vdd_rail, vddp_rail, vss_rail):
+    for rail in (vdd_rail, vddp_rail):
         box(top, "metal1", -0.5, rail - 0.2, right, rail + 0.2)
+    box(top, "metal1", -0.5, vss_rail - 0.2, right, vss_rail + 0.2)
     for x in [i * 2.0 for i in range(int(right / 2.0) + 1)]:
         box(top, "activ", x - 0.3, vss_rail - 0.175, x + 0.3, vss_rail + 0.175)
         box(top, "psd", x - 0.33, vss_rail - 0.205, x + 0.33, vss_rail + 0.205)
@@ -384,61 +366,230 @@ def periphery(top, y, x_start, array_lines):
     box(top, "psd", x_start - 0.5, p_edge + 0.3, right, p_edge - 0.75 - max(spec[0] for spec in P_STRIPS if spec != "dummy"))
 
     # drops and tracks
-    def target(net, pmos):
-        return p_track_y[net] if pmos and net in SPLIT else track_y[net]
-
     for net, places in drops.items():
         for x, ty, pmos in places:
             stack_via(top, x, ty, 4 if pmos else 2)
             layer = "metal4" if pmos else "metal2"
-            box(top, layer, x - 0.1, ty, x + 0.1, target(net, pmos))
+            box(top, layer, x - 0.1, ty, x + 0.1, track_y[net])
             via = "via3" if pmos else "via2"
-            ry = target(net, pmos)
-            box(top, via, x - 0.095, ry - 0.095, x + 0.095, ry + 0.095)
-            box(top, layer, x - 0.1, ry - 0.145, x + 0.1, ry + 0.145)
+            box(top, via, x - 0.095, track_y[net] - 0.095, x + 0.095, track_y[net] + 0.095)
+            box(top, layer, x - 0.1, track_y[net] - 0.145, x + 0.1, track_y[net] + 0.145)
     for net, x in array_lines.items():
         box(top, "metal2", x - 0.1, y, x + 0.1, track_y[net] - 0.145)
         box(top, "via2", x - 0.095, track_y[net] - 0.095, x + 0.095, track_y[net] + 0.095)
         drops.setdefault(net, []).append((x, 0, False))
-
-    # links of the split rows, on Metal2 where no NMOS drop is, a micron apart
-    n_xs = [x for places in drops.values() for x, _, pmos in places if not pmos]
-    links = {}
-    for net in sorted(SPLIT):
-        xs = [x for x, _, pmos in drops[net] if not pmos]
-        middle = sum(xs) / len(xs)
-        free = [x_start + GRID * i for i in range(int((right - x_start) / GRID))]
-        free = [x for x in free if min(abs(x - other) for other in n_xs) > 0.3
-                and all(abs(x - link) > 1.0 for link in links.values())]
-        links[net] = x = min(free, key=lambda x: abs(x - middle))
-        box(top, "metal2", x - 0.1, track_y[net] - 0.145, x + 0.1, p_track_y[net] + 0.145)
-        for ry in (track_y[net], p_track_y[net]):
-            box(top, "via2", x - 0.095, ry - 0.095, x + 0.095, ry + 0.095)
-
-    def track(net, xs, ry):
-        left, right = min(xs) - 0.15, max(max(xs) + 0.15, min(xs) + 0.6)
-        box(top, "metal3", left, ry - 0.1, right, ry + 0.1)
-
+    for net in sa_rows:
+        drops.setdefault(net, []).append((junction, 0, False))
     for net, places in drops.items():
-        if net in SPLIT:
-            track(net, [x for x, _, pmos in places if pmos] + [links[net]], p_track_y[net])
-            track(net, [x for x, _, pmos in places if not pmos] + [links[net]], track_y[net])
-            continue
         xs = [x for x, _, _ in places]
-        track(net, xs, track_y[net])
-        if net in PORTS:
+        left, far = min(xs) - 0.15, max(max(xs) + 0.15, min(xs) + 0.6)
+        box(top, "metal3", left, track_y[net] - 0.1, far, track_y[net] + 0.1)
+        if net in PORTS and net not in SA_PORTS:
             label(top, "metal3", net, min(xs), track_y[net])
+
     # shields, tied to the VSS rail past the last strip
-    for k in shields:
-        shield_y = first_track - TRACK_PITCH * k
-        box(top, "metal3", x_start - 0.3, shield_y - 0.1, end, shield_y + 0.1)
-        box(top, "via2", end - 0.295, shield_y - 0.095, end - 0.105, shield_y + 0.095)
-        box(top, "metal2", end - 0.3, vss_rail, end - 0.1, shield_y + 0.145)
-        via1(top, end - 0.2, vss_rail)
+    for k, net in enumerate(TOP_ROWS):
+        if net is None:
+            shield_y = first_track - TRACK_PITCH * k
+            box(top, "metal3", x_start - 0.3, shield_y - 0.1, junction - 0.5, shield_y + 0.1)
+            tie = junction - 0.7
+            box(top, "via2", tie - 0.095, shield_y - 0.095, tie + 0.095, shield_y + 0.095)
+            box(top, "metal2", tie - 0.1, vss_rail, tie + 0.1, shield_y + 0.145)
+            via1(top, tie, vss_rail)
     label(top, "metal1", "vdd", -0.3, vdd_rail)
     label(top, "metal1", "vddp", -0.3, vddp_rail)
     label(top, "metal1", "vss", -0.3, vss_rail)
     return vdd_rail, vss_rail
+
+
+def via2_at(cell, x, y):
+    box(cell, "via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(cell, "metal2", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+    box(cell, "metal3", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+
+
+def pin_via(cell, x, y):
+    """Via1 on a vertical Metal1 line end, onto a Metal2 track."""
+    box(cell, "via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(cell, "metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    box(cell, "metal2", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+
+
+# Sense amplifier
+# One PMOS row under VDDP and one NMOS row over its own VSS rail, in slots on the 0.41 um grid
+# (nodes and gates alternate). A gate that both rows share is one poly line across. Nets run on
+# Metal2 rows between the two, reached by Metal1 from the nodes and by poly contacts from the gates.
+# Each slot: (PMOS, NMOS), each None, ("n", net) or ("g", net, w, l); None nets are series nodes.
+def cmos(pmos_w, nmos_w, p_nodes, n_nodes, gates):
+    slots = []
+    for k, gate in enumerate(gates):
+        slots.append((("n", p_nodes[k]), ("n", n_nodes[k])))
+        slots.append((("g", gate, pmos_w, 0.13), ("g", gate, nmos_w, 0.13)))
+    slots.append((("n", p_nodes[-1]), ("n", n_nodes[-1])))
+    return slots + [(None, None)]
+
+
+def n(net):
+    return ("n", net)
+
+
+LATCH_W, LATCH_L = 0.4, 0.3
+SA_SLOTS = (
+    cmos(0.3, 0.15, ["vddp", "saeb"], ["vss", "saeb"], ["sae"])
+    + cmos(0.45, 0.15, ["vddp", None, None, "set"], ["set", "vss", "set", "vss"], ["saeb", "b", "abar"])
+    + cmos(0.3, 0.15, ["vddp", "abar"], ["vss", "abar"], ["a"])
+    # isolation, read-pair precharge and the latch PMOS over the tail and the latch NMOS, in
+    # common centroid (B A A B) between dummy gates; a and b each cross once
+    + [(n("a"), n("tail")), (("g", "sae", 0.4, 0.13), ("g", "sae", 0.3, 0.13)), (n("rdl"), n("vss")),
+       (("g", "preb", 0.15, 0.13), ("g", "sae", 0.3, 0.13)), (n("vddp"), n("tail")),
+       (("g", "preb", 0.15, 0.13), None), (n("rdlb"), None), (("g", "sae", 0.4, 0.13), "dummy"),
+       (n("b"), n("b")), (("g", "a", 0.3, 0.13), ("g", "a", LATCH_W, LATCH_L)), (n("vddp"), n("tail")),
+       (("g", "b", 0.3, 0.13), ("g", "b", LATCH_W, LATCH_L)), (n("a"), n("a")),
+       (None, ("g", "b", LATCH_W, LATCH_L)), (None, n("tail")), (None, ("g", "a", LATCH_W, LATCH_L)),
+       (None, n("b")), (None, "dummy"), (None, None)]
+    + cmos(0.3, 0.15, ["vddp", "bbar"], ["vss", "bbar"], ["b"])
+    + cmos(0.45, 0.15, ["vddp", None, None, "rst"], ["rst", "vss", "rst", "vss"], ["saeb", "a", "bbar"])
+    + cmos(0.6, 0.15, ["vddp", None, None, "out"], ["out", "vss", "out", "vss"], ["rst", "iso", "outb"])
+    + cmos(0.6, 0.15, ["vddp", None, "outb"], ["outb", "vss", "outb"], ["set", "out"])
+)
+SA_PORTS = ("rdl", "rdlb", "preb")
+# The latch pair on rows whose neighbours match (each beside one half of the read pair), which
+# left 0.1 fF between their wiring where the first free rows gave 1.2 fF.
+SA_PINNED = {"a": 3, "b": 0}
+SA_RAILS = {"vddp", "vss"}
+
+
+def row_width(slots, side, k):
+    """Height of node k's diffusion: its devices' widest, and at least a contact's."""
+    widths = [0.3]
+    for j in (k - 1, k + 1):
+        if 0 <= j < len(slots) and isinstance(slots[j][side], tuple) and slots[j][side][0] == "g":
+            widths.append(slots[j][side][2])
+    return max(widths)
+
+
+def sense_amp(top, x0, p_edge, vddp_rail, first_track, fixed_rows):
+    """Draws the sense amplifier from x0; returns its right end and its VSS rail."""
+    def slot_x(k):
+        return x0 + GRID * k
+
+    # pins: (net, x, side, kind)
+    pins = []
+    constraints = set()
+    for k, (p_item, n_item) in enumerate(SA_SLOTS):
+        nets = []
+        for side, item in ((0, p_item), (1, n_item)):
+            if isinstance(item, tuple) and item[1] is not None and item[1] not in SA_RAILS:
+                pins.append((item[1], slot_x(k), side, item[0]))
+                nets.append(item[1])
+            else:
+                nets.append(None)
+        if nets[0] and nets[1] and nets[0] != nets[1]:
+            constraints.add((nets[0], nets[1]))
+
+    # rows: a PMOS pin's net lies at least two rows above an NMOS pin's net in the same slot
+    spans = {}
+    for net, x, _, _ in pins:
+        spans.setdefault(net, []).append(x)
+    for net in fixed_rows:
+        spans[net].append(x0 - 0.6)
+    fixed_rows = {**fixed_rows, **SA_PINNED}
+    widest_p = max(item[2] for item, _ in SA_SLOTS if isinstance(item, tuple) and item[0] == "g")
+    top_row = math.ceil((first_track - (p_edge - widest_p - 0.51)) / TRACK_PITCH)
+    row_of = dict(fixed_rows)
+    occupied = {}
+    for net, row in row_of.items():
+        occupied.setdefault(row, []).append((min(spans[net]), max(max(spans[net]), min(spans[net]) + 0.46)))
+    remaining = sorted(set(spans) - set(row_of), key=lambda net: min(spans[net]))
+    while remaining:
+        ready = [net for net in remaining
+                 if all(above in row_of for above, below in constraints if below == net)]
+        net = ready[0]
+        lowest = max([top_row] + [row_of[above] + 2 for above, below in constraints if below == net])
+        highest_below = [row_of[below] - 2 for above, below in constraints if above == net and below in row_of]
+        left = min(spans[net])
+        right = max(max(spans[net]), left + 0.46)
+        row = lowest
+        while any(not (right + 0.6 <= a or b + 0.6 <= left) for a, b in occupied.get(row, [])):
+            row += 1
+        assert not highest_below or row <= min(highest_below), net
+        row_of[net] = row
+        occupied.setdefault(row, []).append((left, right))
+        remaining.remove(net)
+    row_y = {net: first_track - TRACK_PITCH * row for net, row in row_of.items()}
+    lowest_y = min(row_y.values())
+    widest_n = max(item[2] for _, item in SA_SLOTS if isinstance(item, tuple) and item[0] == "g")
+    n_top = lowest_y - 0.51
+    n_edge = n_top - widest_n
+    vss_rail = n_edge - 0.6
+
+    # diffusion, contacts, gates
+    for side, edge, sign in ((0, p_edge, -1), (1, n_edge, 1)):
+        for k, slot in enumerate(SA_SLOTS):
+            item = slot[side]
+            x = slot_x(k)
+            if item == "dummy":
+                box(top, "gatpoly", x - LATCH_L / 2, edge - sign * 0.18, x + LATCH_L / 2, edge + sign * (LATCH_W + 0.18))
+                continue
+            if item is None:
+                continue
+            if item[0] == "g":
+                _, net, w, length = item
+                box(top, "activ", x - GRID, edge, x + GRID, edge + sign * w)
+                other = slot[1 - side]
+                shared = isinstance(other, tuple) and other[0] == "g" and other[1] == net
+                if shared and side == 1:
+                    continue
+                y_far = edge + sign * (w + 0.18)
+                box(top, "gatpoly", x - length / 2, edge - sign * 0.18, x + length / 2, y_far)
+                if shared:
+                    _, _, n_w, n_length = other
+                    n_far = n_edge + n_w + 0.18
+                    box(top, "gatpoly", x - 0.065, n_far, x + 0.065, y_far)
+                    box(top, "gatpoly", x - n_length / 2, n_edge - 0.18, x + n_length / 2, n_far)
+                else:
+                    box(top, "gatpoly", x - 0.065, min(y_far, row_y[net]), x + 0.065, max(y_far, row_y[net]))
+                # pad grown to Metal1's least area
+                poly_contact(top, x, row_y[net], (0.105, 0.215))
+                pin_via(top, x, row_y[net])
+                continue
+            _, net = item
+            height = row_width(SA_SLOTS, side, k)
+            box(top, "activ", x - 0.15, edge, x + 0.15, edge + sign * height)
+            if net is None:
+                continue
+            count = int((height + 0.04) / 0.34 + 1e-9)
+            first = (height - count * 0.34 + 0.18) / 2 + 0.08
+            for c in range(count):
+                cy = edge + sign * (first + c * 0.34)
+                box(top, "cont", x - 0.08, cy - 0.08, x + 0.08, cy + 0.08)
+            if net in SA_RAILS:
+                rail = vddp_rail if side == 0 else vss_rail
+                box(top, "metal1", x - 0.105, min(rail, edge + sign * height), x + 0.105, max(rail, edge + sign * height))
+                continue
+            other = slot[1 - side]
+            if isinstance(other, tuple) and other[0] == "n" and other[1] == net:
+                if side == 0:
+                    box(top, "metal1", x - 0.105, n_edge + 0.02, x + 0.105, p_edge - 0.02)
+                    pin_via(top, x, row_y[net])
+                continue
+            box(top, "metal1", x - 0.105, min(row_y[net], edge + sign * 0.02), x + 0.105, max(row_y[net], edge + sign * 0.02))
+            pin_via(top, x, row_y[net])
+
+    # Metal2 rows, ports labelled on them
+    for net, xs in spans.items():
+        box(top, "metal2", min(xs) - 0.145, row_y[net] - 0.1, max(max(xs) + 0.145, min(xs) + 0.6), row_y[net] + 0.1)
+        if net in PORTS:
+            label(top, "metal2", net, min(xs), row_y[net])
+
+    # VSS rail with substrate ties, implants
+    right = slot_x(len(SA_SLOTS))
+    box(top, "metal1", x0 - 1.3, vss_rail - 0.2, right, vss_rail + 0.2)
+    for x in [x0 + 2.0 * i for i in range(int((right - x0) / 2.0) + 1)]:
+        box(top, "activ", x - 0.3, vss_rail - 0.175, x + 0.3, vss_rail + 0.175)
+        box(top, "psd", x - 0.33, vss_rail - 0.205, x + 0.33, vss_rail + 0.205)
+        contact(top, x, vss_rail, (0.15, 0.15))
+    return right, vss_rail
 
 
 def main(path):

@@ -77,12 +77,16 @@ The read energy by block, the crossings of the ranges and the CPU cost of each b
 ### The drawn column
 
 `layout/column.py` draws one column with klayout.db: 16 cells with a tap row every eight, the
-precharge and equalizer, one mux leg, the write driver and the sense amplifier, whose latch pair is
-common-centroid (A B B A) between dummy gates. The cells are 5.15 by 2.4 um with the bitlines on
-Metal2 and the supplies on Metal4. The periphery stands in strips of NMOS and PMOS around a channel
-of Metal3 rows, in which the read pair and the latch pair have shielded rows of their own.
-`signoff/column.toml` checks it in the kit's DRC deck, matches it against `spice/column.sp` and
-simulates the extracted netlist (capacitance only) in a short bench, a write of 0 and reads of 1
+precharge and equalizer, one mux leg, the write driver and the sense amplifier. The cells are 5.15
+by 2.4 um with the bitlines on Metal2 and the supplies on Metal4. The leg and the write driver stand
+in strips of NMOS and PMOS around a channel of Metal3 rows, in which the read pair has shielded rows
+of its own. The sense amplifier sits right after the leg as a block of its own: one PMOS row and one
+NMOS row on the 0.41 um grid, gates shared by both rows where they can be, and its nets on Metal2
+rows between them. Its latch NMOS pair is common-centroid (B A A B) between dummy gates, and the two
+latch nodes lie on rows with matching neighbours (6.95 and 7.06 fF of wiring).
+
+`signoff/column.toml` checks the column in the kit's DRC deck, matches it against `spice/column.sp`
+and simulates the extracted netlist (capacitance only) in a short bench, a write of 0 and reads of 1
 and 0 with the controls from sources through two inverters each. The figures below are from
 `signoff run signoff/column.toml` on this commit (nominal, no mismatch).
 
@@ -90,16 +94,17 @@ and 0 with the controls from sources through two inverters each. The figures bel
 |---|---|---|---|---|---|
 | DRC (kit deck, no density) | 0 errors | 0 | | | met |
 | LVS against spice/column.sp | match | match | | | met |
-| LU.b, own script (`make rules`) | N+ within 20 um of a tie | 9.887 um | | | met |
+| LU.b, own script (`make rules`) | N+ within 20 um of a tie | 9.886 um | | | met |
 | wide-metal spacing, own script | 0 violations | 0 | | | met |
-| column_write_read (column.errors) | 0 | 0 | 1 | 0 | missed at ss_cold (pending) |
-| column_split (column.dl_split_mv) | at least 90 mV | 239.1 | 149.3 | 373.4 | met |
+| column_write_read (column.errors) | 0 | 0 | 0 | 0 | met |
+| column_split (column.dl_split_mv) | at least 90 mV | 416.9 | 193.9 | 289.9 | met |
 
-The drawn periphery carries far more wiring than the schematic's estimates (bitlines about 20 fF
-against 8, sense-amplifier nodes 12 to 20 fF against a few), and at ss_cold the sense amplifier sets
-its output latch too late. The whole-macro benches therefore still simulate the schematic column
-with the estimates until the periphery is redrawn; `doc/design_notes.rst` has the figures and the
-three changes tried. The picture is `doc/column_layout.png`, made by `layout/picture.py`.
+The bitlines still carry about 18 fF of wiring against the schematic's 8 fF estimate, most of it in
+the array and in their run through the channel. With the extracted column in column_read the
+read-pair split at ss_cold falls from 201.6 to 118.4 mV (nominal), which leaves too little for the
+least of 30 samples. The whole-macro benches therefore still simulate the schematic column with the
+estimates; `doc/design_notes.rst` has the figures and the changes tried, and `signoff/pending` the
+open rows. The picture is `doc/column_layout.png`, made by `layout/picture.py`.
 
 `signoff/column.toml` also plants three faults, each a patch in `tests/faults/` that signoff applies
 to a copy: Via1 drawn with too little Metal1 around it (DRC must fail), the leg's read mux wired

@@ -347,6 +347,16 @@ periphery. The fix is a periphery drawn pitch-matched to the legs with local wir
 amplifier above all. Until then the macro's benches keep the column's schematic with the wire
 estimates, which the array now adds since the block files carry no wire.
 
+The design's own SAE window sets the target for that redraw. In column_read (schematic, nominal,
+with a fall measure added by hand) SAE stays high for 3.85 ns at tt, 1.97 ns at ff_hot and 8.9 ns at
+ss_cold. The column bench's fixed 6.5 ns pulse is therefore kinder than the design at tt and ff_hot
+and harsher at ss_cold, but the extracted column also fails at ss_cold with an 8.9 ns pulse, while it
+reads right at tt and ff_hot with their windows. Scratch runs of column_read at ss_cold with a
+capacitor added on each of the sense amplifier's nodes (a, b, abar, bbar, set, rst, saeb, tail,
+outb and the output) put the output 2.3 ns after SAE with none, 4.0 ns with 3 fF, 5.8 ns with 6 fF and
+8.1 ns with 10 fF, all reading right. So the redrawn sense amplifier should add no more than about
+3 fF of wiring to any of these nodes.
+
 Wide-metal spacing hidden by shielding
 --------------------------------------
 

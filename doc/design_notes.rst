@@ -357,6 +357,24 @@ outb and the output) put the output 2.3 ns after SAE with none, 4.0 ns with 3 fF
 8.1 ns with 10 fF, all reading right. So the redrawn sense amplifier should add no more than about
 3 fF of wiring to any of these nodes.
 
+The sense amplifier was then redrawn as a block of its own right after the leg: a PMOS row and an
+NMOS row on the same grid with the gates of each CMOS gate shared as one poly line, and its nets on
+Metal2 rows between the rows, reached by Metal1 from the nodes and by poly contacts from the gates.
+A PMOS pin's row lies at least two rows above an NMOS pin's row in the same slot, which keeps Metal1
+ends and poly pads apart. The latch nodes now carry 6.95 and 7.06 fF, abar and bbar 2.75 and
+2.87 fF, sae 4.34 fF, and the read pair 9.0 and 7.3 fF because it is short. The column bench reads
+right at tt, ss_cold and ff_hot. With the first free rows the latch nodes came out at 6.9 and
+8.1 fF, because b ran beside set; pinning them to rows whose neighbours match (each beside one half
+of the read pair) balanced them.
+
+The bitlines are the part still open. With this column in column_read (the layout key set in a
+scratch copy of the configuration, nominal) the read-pair split is 133.9 mV at tt and 118.4 mV at
+ss_cold, against 247.7 and 201.6 mV on the schematic, and the output follows SAE 2.6 and 6.9 ns
+later, against 0.9 and 2.3 ns. On the schematic the least of 30 samples at ss_cold is about half the
+nominal split, so it would fall well below 90 mV. Slowing the replica to match would restore the
+split but push access at ss_cold toward the 25 ns limit, so the bitline's wiring (17.9 fF against
+the 8 fF estimate) has to come down first.
+
 Wide-metal spacing hidden by shielding
 --------------------------------------
 

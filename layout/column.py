@@ -191,7 +191,6 @@ def array(top, y):
 # PMOS terminals on Metal4. Nets in None are stack nodes, left unrouted.
 # Each strip: (w, l, nodes, gates); len(nodes) == len(gates) + 1.
 GRID = 0.41
-LATCH_W = 0.4
 # Groups side by side, each with its NMOS and PMOS strips over the same stretch of the channel, so
 # that tracks stay short.
 GROUPS = [
@@ -225,12 +224,12 @@ RAILS = {"vss", "vddp"}
 PORTS = {"bl", "blb", "preb", "rselb", "wsel", "rdl", "rdlb", "wdl", "wdlb", "sae", "wen", "iso", "out", "d"}
 TRACK_PITCH = 0.42
 # The read pair has rows of its own, between grounded shields (None), so that both halves see the
-# same wiring and no clock runs beside them.
+# same wiring and no clock runs beside them. preb follows, on the row the sense amplifier takes it on.
 TOP_ROWS = [None, "rdl", "rdlb", None, "preb"]
 
 
 def tallest(specs):
-    return max(max(spec[0], 0.3) for spec in specs if spec != "dummy")
+    return max(max(spec[0], 0.3) for spec in specs)
 
 
 def strips(cell, x, y, specs, pmos, drops, height):
@@ -239,11 +238,6 @@ def strips(cell, x, y, specs, pmos, drops, height):
     tallest = height
     pad_y = y + sign * (tallest + 0.45)
     for spec in specs:
-        if spec == "dummy":
-            # poly alone, at the pitch and length of the latch gates, off the diffusion
-            box(cell, "gatpoly", x - 0.15, y - sign * 0.18, x + 0.15, y + sign * (LATCH_W + 0.18))
-            x += 2 * GRID
-            continue
         w, length, nodes, gates = spec
         assert len(nodes) == len(gates) + 1, spec
         x0 = x
@@ -299,7 +293,6 @@ def periphery(top, y, x_start, array_lines):
     # every terminal's x, which does not depend on the rows' heights.
     # The sense amplifier sits right after the leg, so that the read pair stays short, and the write
     # driver's tracks pass over it on Metal3.
-    leg_end = x_start
     scratch = layout.create_cell("scratch")
     spans = {net: [x] for net, x in array_lines.items()}
     starts = []
@@ -363,7 +356,7 @@ def periphery(top, y, x_start, array_lines):
             box(top, "activ", x - 0.3, vdd_rail - 0.175, x + 0.3, vdd_rail + 0.175)
             contact(top, x, vdd_rail, (0.15, 0.15))
     box(top, "nwell", x_start - 1.0, vdd_rail + 0.6, right + 0.5, p_pad + 0.1)
-    box(top, "psd", x_start - 0.5, p_edge + 0.3, right, p_edge - 0.75 - max(spec[0] for spec in P_STRIPS if spec != "dummy"))
+    box(top, "psd", x_start - 0.5, p_edge + 0.3, right, p_edge - 0.75 - max(spec[0] for spec in P_STRIPS))
 
     # drops and tracks
     for net, places in drops.items():

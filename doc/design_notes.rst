@@ -361,19 +361,27 @@ The sense amplifier was then redrawn as a block of its own right after the leg: 
 NMOS row on the same grid with the gates of each CMOS gate shared as one poly line, and its nets on
 Metal2 rows between the rows, reached by Metal1 from the nodes and by poly contacts from the gates.
 A PMOS pin's row lies at least two rows above an NMOS pin's row in the same slot, which keeps Metal1
-ends and poly pads apart. The latch nodes now carry 6.95 and 7.06 fF, abar and bbar 2.75 and
-2.87 fF, sae 4.34 fF, and the read pair 9.0 and 7.3 fF because it is short. The column bench reads
-right at tt, ss_cold and ff_hot. With the first free rows the latch nodes came out at 6.9 and
-8.1 fF, because b ran beside set; pinning them to rows whose neighbours match (each beside one half
-of the read pair) balanced them.
+ends and poly pads apart. The latch nodes came to 6.9 and 8.1 fF, because b ran beside set on the
+first free rows, and to 6.95 and 7.06 fF once each was pinned beside one half of the read pair. The
+column bench then read right at tt, ss_cold and ff_hot.
 
-The bitlines are the part still open. With this column in column_read (the layout key set in a
-scratch copy of the configuration, nominal) the read-pair split is 133.9 mV at tt and 118.4 mV at
-ss_cold, against 247.7 and 201.6 mV on the schematic, and the output follows SAE 2.6 and 6.9 ns
-later, against 0.9 and 2.3 ns. On the schematic the least of 30 samples at ss_cold is about half the
-nominal split, so it would fall well below 90 mV. Slowing the replica to match would restore the
-split but push access at ss_cold toward the 25 ns limit, so the bitline's wiring (17.9 fF against
-the 8 fF estimate) has to come down first.
+The bitlines came next. A cut scratch copy of the drawing (the bitlines opened at the array's edge
+and labelled on both sides) put 7.1 and 5.2 fF in the array, close to the 8 fF estimate, and 10.8
+and 12.5 fF in the periphery. The leg's PMOS now share diffusion (read mux, precharge and read mux
+in one strip, write mux, equalizer and write mux in another) and the bitlines take the channel's
+first rows, next to the PMOS that reach them: 14.3 and 13.7 fF in all. The latch nodes ended at
+7.45 and 6.72 fF and the read pair at 8.7 and 8.4 fF, and the column bench still reads right at the
+three corners.
+
+The read path with this column is still short of the schematic's. With the extracted column in
+column_read (the layout key set in a scratch copy of the configuration, nominal) the read-pair split
+is 128.6 mV at tt and 112.9 mV at ss_cold, against 247.7 and 201.6 mV on the schematic, and the
+output follows SAE 2.6 and 6.9 ns later, against 0.9 and 2.3 ns. Taking 3.7 fF off the bitlines
+did not raise the split (133.9 mV at tt before), so the read pair and the devices' own load weigh as
+much. On the schematic the least of 30 samples at ss_cold is about half the nominal split, so it
+would fall well below 90 mV. A replica slowed to match the drawn load would restore the split, but
+the bitlines' read energy would rise by about half, so the estimates, the replica and the energy
+budget have to be revisited together.
 
 Wide-metal spacing hidden by shielding
 --------------------------------------

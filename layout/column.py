@@ -189,7 +189,7 @@ def array(top, y):
 # is a diffusion with its gates across it, and nodes and gates alternate on a 0.41 um grid, so that
 # every terminal drops straight to its net's track without meeting another: NMOS terminals on Metal2,
 # PMOS terminals on Metal4. Nets in None are stack nodes, left unrouted.
-# Each strip: (w, l, nodes, gates); len(nodes) == len(gates) + 1.
+# Each strip: (w, l, nodes, gates), and the devices' own widths where they differ from w.
 GRID = 0.41
 # Groups side by side, each with its NMOS and PMOS strips over the same stretch of the channel, so
 # that tracks stay short.
@@ -199,13 +199,8 @@ GROUPS = [
     ([(1.0, 0.13, ["wdl", "bl", "wdl"], ["wsel", "wsel"]),
       (1.0, 0.13, ["wdlb", "blb", "wdlb"], ["wsel", "wsel"]),
       (0.15, 0.13, ["wselb", "vss"], ["wsel"])],
-     [(0.2, 0.13, ["vddp", "bl"], ["preb"]),
-      (0.6, 0.13, ["rdl", "bl"], ["rselb"]),
-      (1.0, 0.13, ["wdl", "bl"], ["wselb"]),
-      (0.15, 0.13, ["bl", "blb"], ["preb"]),
-      (1.0, 0.13, ["blb", "wdlb"], ["wselb"]),
-      (0.6, 0.13, ["blb", "rdlb"], ["rselb"]),
-      (0.2, 0.13, ["blb", "vddp"], ["preb"]),
+     [(0.6, 0.13, ["rdl", "bl", "vddp", "blb", "rdlb"], ["rselb", "preb", "preb", "rselb"], [0.6, 0.2, 0.2, 0.6]),
+      (1.0, 0.13, ["wdl", "bl", "blb", "wdlb"], ["wselb", "preb", "wselb"], [1.0, 0.15, 1.0]),
       (0.3, 0.13, ["wselb", "vddp"], ["wsel"])]),
     # write driver: inverters, then the clocked inverters in fingers of 1.5 um (NMOS) and
     # 1.2 um (PMOS)
@@ -223,9 +218,10 @@ P_STRIPS = [spec for _, p_strips in GROUPS for spec in p_strips]
 RAILS = {"vss", "vddp"}
 PORTS = {"bl", "blb", "preb", "rselb", "wsel", "rdl", "rdlb", "wdl", "wdlb", "sae", "wen", "iso", "out", "d"}
 TRACK_PITCH = 0.42
-# The read pair has rows of its own, between grounded shields (None), so that both halves see the
-# same wiring and no clock runs beside them. preb follows, on the row the sense amplifier takes it on.
-TOP_ROWS = [None, "rdl", "rdlb", None, "preb"]
+# The bitlines take the first rows, next to the PMOS that reach them. The read pair has rows of its
+# own, between grounded shields (None), so that both halves see the same wiring and no clock runs
+# beside them. preb follows, on the row the sense amplifier takes it on.
+TOP_ROWS = ["bl", "blb", None, "rdl", "rdlb", None, "preb"]
 
 
 def tallest(specs):
@@ -238,15 +234,17 @@ def strips(cell, x, y, specs, pmos, drops, height):
     tallest = height
     pad_y = y + sign * (tallest + 0.45)
     for spec in specs:
-        w, length, nodes, gates = spec
-        assert len(nodes) == len(gates) + 1, spec
+        w, length, nodes, gates = spec[:4]
+        widths = spec[4] if len(spec) > 4 else [w] * len(gates)
+        assert len(nodes) == len(gates) + 1 == len(widths) + 1, spec
         x0 = x
-        far = y + sign * max(w, 0.3)
-        box(cell, "activ", x0 - 0.15, y, x0 + 2 * GRID * len(gates) + 0.15, y + sign * w)
+        for k, width in enumerate(widths):
+            box(cell, "activ", x0 + 2 * GRID * k, y, x0 + 2 * GRID * (k + 1), y + sign * width)
         for k, net in enumerate(nodes):
             nx = x0 + 2 * GRID * k
+            height = max([0.3] + widths[max(k - 1, 0):k + 1])
+            far = y + sign * height
             box(cell, "activ", nx - 0.15, y, nx + 0.15, far)
-            height = max(w, 0.3)
             count = int((height + 0.04) / 0.34 + 1e-9)
             first = (height - count * 0.34 + 0.18) / 2 + 0.08
             for c in range(count):
@@ -446,9 +444,6 @@ SA_SLOTS = (
     + cmos(0.6, 0.15, ["vddp", None, "outb"], ["outb", "vss", "outb"], ["set", "out"])
 )
 SA_PORTS = ("rdl", "rdlb", "preb")
-# The latch pair on rows whose neighbours match (each beside one half of the read pair), which
-# left 0.1 fF between their wiring where the first free rows gave 1.2 fF.
-SA_PINNED = {"a": 3, "b": 0}
 SA_RAILS = {"vddp", "vss"}
 
 
@@ -486,7 +481,9 @@ def sense_amp(top, x0, p_edge, vddp_rail, first_track, fixed_rows):
         spans.setdefault(net, []).append(x)
     for net in fixed_rows:
         spans[net].append(x0 - 0.6)
-    fixed_rows = {**fixed_rows, **SA_PINNED}
+    # The latch pair lies on rows beside one half of the read pair each, so that their wiring stays
+    # balanced. On the first free rows b ran beside set.
+    fixed_rows = {**fixed_rows, "a": fixed_rows["rdlb"] + 1, "b": fixed_rows["rdl"] - 1}
     widest_p = max(item[2] for item, _ in SA_SLOTS if isinstance(item, tuple) and item[0] == "g")
     top_row = math.ceil((first_track - (p_edge - widest_p - 0.51)) / TRACK_PITCH)
     row_of = dict(fixed_rows)

@@ -79,11 +79,11 @@ The read energy by block, the crossings of the ranges and the CPU cost of each b
 `layout/column.py` draws one column with klayout.db: 16 cells with a tap row every eight, the
 precharge and equalizer, one mux leg, the write driver and the sense amplifier. The cells are 5.15
 by 2.4 um with the bitlines on Metal2 and the supplies on Metal4. The leg and the write driver stand
-in strips of NMOS and PMOS around a channel of Metal3 rows, in which the read pair has shielded rows
-of its own. The sense amplifier sits right after the leg as a block of its own: one PMOS row and one
+in strips of NMOS and PMOS around a channel of Metal3 rows. The bitlines take the channel's first
+rows, and the read pair has shielded rows of its own. The sense amplifier sits right after the leg as a block of its own: one PMOS row and one
 NMOS row on the 0.41 um grid, gates shared by both rows where they can be, and its nets on Metal2
 rows between them. Its latch NMOS pair is common-centroid (B A A B) between dummy gates, and the two
-latch nodes lie on rows with matching neighbours (6.95 and 7.06 fF of wiring).
+latch nodes lie on rows beside one half of the read pair each (7.45 and 6.72 fF of wiring).
 
 `signoff/column.toml` checks the column in the kit's DRC deck, matches it against `spice/column.sp`
 and simulates the extracted netlist (capacitance only) in a short bench, a write of 0 and reads of 1
@@ -94,15 +94,15 @@ and 0 with the controls from sources through two inverters each. The figures bel
 |---|---|---|---|---|---|
 | DRC (kit deck, no density) | 0 errors | 0 | | | met |
 | LVS against spice/column.sp | match | match | | | met |
-| LU.b, own script (`make rules`) | N+ within 20 um of a tie | 9.886 um | | | met |
+| LU.b, own script (`make rules`) | N+ within 20 um of a tie | 9.887 um | | | met |
 | wide-metal spacing, own script | 0 violations | 0 | | | met |
 | column_write_read (column.errors) | 0 | 0 | 0 | 0 | met |
-| column_split (column.dl_split_mv) | at least 90 mV | 416.9 | 193.9 | 289.9 | met |
+| column_split (column.dl_split_mv) | at least 90 mV | 260.4 | 162.7 | 391.3 | met |
 
-The bitlines still carry about 18 fF of wiring against the schematic's 8 fF estimate, most of it in
-the array and in their run through the channel. With the extracted column in column_read the
-read-pair split at ss_cold falls from 201.6 to 118.4 mV (nominal), which leaves too little for the
-least of 30 samples. The whole-macro benches therefore still simulate the schematic column with the
+The bitlines carry 14.3 and 13.7 fF of wiring against the schematic's 8 fF estimate, about 7 fF in
+the array and the rest in the periphery, and the read pair 8.7 and 8.4 fF against 3. With the
+extracted column in column_read the read-pair split at ss_cold falls from 201.6 to 112.9 mV
+(nominal), which leaves too little for the least of 30 samples. The whole-macro benches therefore still simulate the schematic column with the
 estimates; `doc/design_notes.rst` has the figures and the changes tried, and `signoff/pending` the
 open rows. The picture is `doc/column_layout.png`, made by `layout/picture.py`.
 

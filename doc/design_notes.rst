@@ -377,8 +377,8 @@ The read path with this column is still short of the schematic's. With the extra
 column_read (the layout key set in a scratch copy of the configuration, nominal) the read-pair split
 is 128.6 mV at tt and 112.9 mV at ss_cold, against 247.7 and 201.6 mV on the schematic, and the
 output follows SAE 2.6 and 6.9 ns later, against 0.9 and 2.3 ns. Taking 3.7 fF off the bitlines
-did not raise the split (133.9 mV at tt before), so the read pair and the devices' own load weigh as
-much. On the schematic the least of 30 samples at ss_cold is about half the nominal split, so it
+did not raise the split (133.9 mV at tt before), so something besides the bitlines' wire sets it
+too; the read pair and the devices' own load are the next to look at. On the schematic the least of 30 samples at ss_cold is about half the nominal split, so it
 would fall well below 90 mV. A replica slowed to match the drawn load would restore the split, but
 the bitlines' read energy would rise by about half, so the estimates, the replica and the energy
 budget have to be revisited together.
@@ -387,7 +387,7 @@ Wide-metal spacing hidden by shielding
 --------------------------------------
 
 KLayout's separation check between a metal layer and its own wide part shields by default, and with
-shielding two wide lines side by side show no space at all, because each line's copy in the wide layer hid the gap: a small DRC script of ours
-found 0 violations for two 1 um lines 0.2 um apart over 3 um, and 2 without shielding. The script
+shielding two wide lines side by side show no space at all, because each line's copy in the wide
+layer hides the gap. A small DRC script of ours found 0 violations for two 1 um lines 0.2 um apart over 3 um, and 2 without shielding. The script
 now measures without shielding and drops a pair only where other metal lies between its edges. We
 have not run this case on the kit's own deck.

@@ -391,3 +391,12 @@ shielding two wide lines side by side show no space at all, because each line's 
 layer hides the gap. A small DRC script of ours found 0 violations for two 1 um lines 0.2 um apart over 3 um, and 2 without shielding. The script
 now measures without shielding and drops a pair only where other metal lies between its edges. We
 have not run this case on the kit's own deck.
+
+Column drawing changed from run to run
+--------------------------------------
+
+The channel's rows were handed out in the order of each net's leftmost terminal, and nets with the
+same leftmost x came out of a Python set, whose order follows the interpreter's string hashing. Two
+builds of the same script therefore drew different channels, and the column bench's split moved by
+a few tenths of a millivolt between them. Ties are now broken by the net's name, and three builds
+under different hash seeds are identical.

@@ -228,6 +228,15 @@ def tallest(specs):
     return max(max(spec[0], 0.3) for spec in specs)
 
 
+def contact_column(cell, x, edge, sign, height):
+    """Contacts at 0.34 um pitch, centred on a diffusion of the given height from edge."""
+    count = int((height + 0.04) / 0.34 + 1e-9)
+    first = (height - count * 0.34 + 0.18) / 2 + 0.08
+    for c in range(count):
+        y = edge + sign * (first + c * 0.34)
+        box(cell, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
 def strips(cell, x, y, specs, pmos, drops, height):
     """Draws strips from x; y is the diffusion edge next to the rail, height the row's tallest."""
     sign = 1 if not pmos else -1
@@ -245,11 +254,7 @@ def strips(cell, x, y, specs, pmos, drops, height):
             height = max([0.3] + widths[max(k - 1, 0):k + 1])
             far = y + sign * height
             box(cell, "activ", nx - 0.15, y, nx + 0.15, far)
-            count = int((height + 0.04) / 0.34 + 1e-9)
-            first = (height - count * 0.34 + 0.18) / 2 + 0.08
-            for c in range(count):
-                cy = y + sign * (first + c * 0.34)
-                box(cell, "cont", nx - 0.08, cy - 0.08, nx + 0.08, cy + 0.08)
+            contact_column(cell, nx, y, sign, height)
             if net in RAILS:
                 box(cell, "metal1", nx - 0.105, y - sign * 0.6, nx + 0.105, far - sign * 0.02)
             else:
@@ -314,7 +319,7 @@ def periphery(top, y, x_start, array_lines):
         spans.setdefault(net, []).append(junction)
     track_rows = [float("inf")] * len(TOP_ROWS)
     track_of = {net: k for k, net in enumerate(TOP_ROWS) if net}
-    for net in sorted(set(spans) - set(track_of), key=lambda net: min(spans[net])):
+    for net in sorted(set(spans) - set(track_of), key=lambda net: (min(spans[net]), net)):
         left = min(spans[net])
         for k, row_end in enumerate(track_rows):
             if row_end + 0.15 + 0.21 + 0.15 <= left:
@@ -490,7 +495,7 @@ def sense_amp(top, x0, p_edge, vddp_rail, first_track, fixed_rows):
     occupied = {}
     for net, row in row_of.items():
         occupied.setdefault(row, []).append((min(spans[net]), max(max(spans[net]), min(spans[net]) + 0.46)))
-    remaining = sorted(set(spans) - set(row_of), key=lambda net: min(spans[net]))
+    remaining = sorted(set(spans) - set(row_of), key=lambda net: (min(spans[net]), net))
     while remaining:
         ready = [net for net in remaining
                  if all(above in row_of for above, below in constraints if below == net)]
@@ -548,11 +553,7 @@ def sense_amp(top, x0, p_edge, vddp_rail, first_track, fixed_rows):
             box(top, "activ", x - 0.15, edge, x + 0.15, edge + sign * height)
             if net is None:
                 continue
-            count = int((height + 0.04) / 0.34 + 1e-9)
-            first = (height - count * 0.34 + 0.18) / 2 + 0.08
-            for c in range(count):
-                cy = edge + sign * (first + c * 0.34)
-                box(top, "cont", x - 0.08, cy - 0.08, x + 0.08, cy + 0.08)
+            contact_column(top, x, edge, sign, height)
             if net in SA_RAILS:
                 rail = vddp_rail if side == 0 else vss_rail
                 box(top, "metal1", x - 0.105, min(rail, edge + sign * height), x + 0.105, max(rail, edge + sign * height))

@@ -121,8 +121,7 @@ xp13 bl13 blb13 preb vdd 0 rdl3 rdlb3 wdl3 wdlb3 vdd vdd 0 legperiph
 xp14 bl14 blb14 preb vdd 0 rdl3 rdlb3 wdl3 wdlb3 vdd vdd 0 legperiph
 xp15 bl15 blb15 preb vdd 0 rdl3 rdlb3 wdl3 wdlb3 vdd vdd 0 legperiph
 
-* wire loads: the metal-2 bitlines of 16 rows (about 40 um) and the write pairs across four legs
-* (about 15 um), which the block files leave to the layout
+* the metal-2 bitlines of 16 rows (about 40 um), which the block files leave to the layout
 xwbl0 bl0 0 cparasitic c=8f
 xwblb0 blb0 0 cparasitic c=8f
 xwbl1 bl1 0 cparasitic c=8f
@@ -155,14 +154,6 @@ xwbl14 bl14 0 cparasitic c=8f
 xwblb14 blb14 0 cparasitic c=8f
 xwbl15 bl15 0 cparasitic c=8f
 xwblb15 blb15 0 cparasitic c=8f
-xwwdl0 wdl0 0 cparasitic c=3f
-xwwdlb0 wdlb0 0 cparasitic c=3f
-xwwdl1 wdl1 0 cparasitic c=3f
-xwwdlb1 wdlb1 0 cparasitic c=3f
-xwwdl2 wdl2 0 cparasitic c=3f
-xwwdlb2 wdlb2 0 cparasitic c=3f
-xwwdl3 wdl3 0 cparasitic c=3f
-xwwdlb3 wdlb3 0 cparasitic c=3f
 vrdl0 rdl0 vdd 0
 vrdlb0 rdlb0 vdd 0
 vrdl1 rdl1 vdd 0

@@ -10,14 +10,16 @@ vss vss 0 0
 
 * Read pair loaded as in the array: the four legs' read mux devices, the selected one on to its
 * bitlines, and the pair's wire. The selected bitlines carry the junctions of 16 cells (11.4 fF,
-* measured on colleg at tt) besides the leg's own devices, and are set through 20 kohm, so one
-* mismatch sample is held across every trial.
+* measured on colleg at tt) and the bitline wire estimate besides the leg's own devices, and are set
+* through 20 kohm, so one mismatch sample is held across every trial.
 vbl sbl 0 dc {vdd-vcm}
 vblb sblb 0 dc {vdd-vcm}
 rbl sbl bl 20k
 rblb sblb blb 20k
 xcbl bl vss cparasitic c=11.4f
 xcblb blb vss cparasitic c=11.4f
+xwbl bl vss cparasitic c=8f
+xwblb blb vss cparasitic c=8f
 xsel bl blb vdd vss vss dl dlb vdd vdd vdd vdd vss legperiph
 xoff1 vdd vdd vdd vdd vss dl dlb vdd vdd vdd vdd vss legperiph
 xoff2 vdd vdd vdd vdd vss dl dlb vdd vdd vdd vdd vss legperiph

@@ -400,3 +400,12 @@ same leftmost x came out of a Python set, whose order follows the interpreter's 
 builds of the same script therefore drew different channels, and the column bench's split moved by
 a few tenths of a millivolt between them. Ties are now broken by the net's name, and three builds
 under different hash seeds are identical.
+
+Wire loads moved out of the blocks
+----------------------------------
+
+When the bitline and read-pair wire left colleg and column for the array, the cell_write bench got
+a second copy of its write-pair loads, and every cell_write run of a clean-clone CI run stopped with
+"device already exists". sense_offset lost the 8 fF bitline estimate of its selected leg. Both
+benches now carry the estimates once, and cell_write, sense_offset and column_read at tt give the
+same figures as on commit b6ff857.

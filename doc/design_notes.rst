@@ -381,7 +381,11 @@ did not raise the split (133.9 mV at tt before), so something besides the bitlin
 too; the read pair and the devices' own load are the next to look at. On the schematic the least of 30 samples at ss_cold is about half the nominal split, so it
 would fall well below 90 mV. A replica slowed to match the drawn load would restore the split, but
 the bitlines' read energy would rise by about half, so the estimates, the replica and the energy
-budget have to be revisited together.
+budget have to be revisited together. Scratch runs of column_read at tt on the extracted netlist with
+some of its wire capacitors deleted show where the split goes: 128.6 mV with all of them, 170.1 mV
+without those on the bitlines, 168.6 mV without those on the read pair, and 272.6 mV without any
+(against 247.7 mV on the schematic with its estimates). The bitlines and the read pair weigh about
+the same.
 
 Wide-metal spacing hidden by shielding
 --------------------------------------

@@ -124,8 +124,9 @@ R14 to R17.
      - CI took 115 of its 120 minutes. One transient per cell_write run, no process renicing, the
        whole-macro rows first in the locked file, and the CPU table of the architecture.
      - doc/cpu.rst and the wall time of the clean-clone .ci/run
-     - Open: the whole-macro runs take 36 to 38 CPU-minutes each and a cell_write run about 12 s,
-       against 20 minutes and 3 s (pending, ci_cost)
+     - Open: the whole-macro runs take 39 to 42 CPU-minutes each and a cell_write run about 11 s,
+       against 20 minutes and 3 s, and the clean-clone .ci/run of commit 64b8b62 took 4,040 s against
+       60 minutes (pending, ci_cost)
    * - R17
      - high
      - cell_write judged the write with a driver that the design does not have. It instantiates the

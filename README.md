@@ -37,9 +37,9 @@ stay on VDD and keep the data.
 ## Results
 
 Every figure below comes from the schematic (transistor level with estimated wire loads; the
-column's layout is not part of the configuration yet) and from the clean-clone `.ci/run` of commit
-b6ff857, which ended `SIGNOFF OPEN` after 3,561 s of wall time. Its circuits and benches are those of
-this commit. Mismatch rows give the least or the sigma over their samples. `signoff/pending` holds
+drawn column is not part of this configuration yet) and from the clean-clone `.ci/run` of commit
+64b8b62, which ended `SIGNOFF OPEN` for crossvt7 and `SIGNOFF PASS` for the column after 4,040 s of
+wall time. Its circuits and benches are those of this commit. Mismatch rows give the least or the sigma over their samples. `signoff/pending` holds
 every row that is not met and every part that is not built yet.
 
 | Row | Limit | Result | Where | Status |

@@ -413,3 +413,22 @@ a second copy of its write-pair loads, and every cell_write run of a clean-clone
 "device already exists". sense_offset lost the 8 fF bitline estimate of its selected leg. Both
 benches now carry the estimates once, and cell_write, sense_offset and column_read at tt give the
 same figures as on commit b6ff857.
+
+The macro with the extracted column
+-----------------------------------
+
+Scratch runs with the column's layout key set in a copy of the configuration (not committed) show
+what stands between the drawn column and the macro's rows.
+
+* column_read with 30 samples at five corners read right everywhere, but its least bitline split
+  was 85.6 mV at tt, 58.9 at ss_cold, 127.5 at ff_hot, 83.5 at sf_cold and 74.3 at fs_hot, against
+  90 mV (108.4 mV at ss_cold on the schematic).
+* The whole-macro decks stopped at once, because their node sets name the schematic column's inner
+  nodes (xcol0.xleg.xper.wselb), which the extracted netlist calls xcol0.xleg_xper_wselb. With the
+  names translated by hand, the run at 0.7 V went through, and the macro measurement then failed
+  for the same reason on the cells' nodes (xcol0.xleg.xc0.q). The run at tt stopped at 1,466 ns with
+  "timestep too small", naming xmac.xheader.weakb, the first node in equation order.
+
+So the deck generator and the macro measurement need the extracted column's names, the stop at tt
+needs its cause found, and the split needs the wire estimates and the replica revisited, before
+the key can go into the configuration.

@@ -83,7 +83,8 @@ in strips of NMOS and PMOS around a channel of Metal3 rows. The bitlines take th
 rows, and the read pair has shielded rows of its own. The sense amplifier sits right after the leg as a block of its own: one PMOS row and one
 NMOS row on the 0.41 um grid, gates shared by both rows where they can be, and its nets on Metal2
 rows between them. Its latch NMOS pair is common-centroid (B A A B) between dummy gates, and the two
-latch nodes lie on rows beside one half of the read pair each (7.45 and 6.72 fF of wiring).
+latch nodes lie on rows beside one half of the read pair each (7.45 and 6.72 fF of wiring in the
+extraction of the run below).
 
 `signoff/column.toml` checks the column in the kit's DRC deck, matches it against `spice/column.sp`
 and simulates the extracted netlist (capacitance only) in a short bench, a write of 0 and reads of 1
@@ -99,10 +100,12 @@ and 0 with the controls from sources through two inverters each. The figures bel
 | column_write_read (column.errors) | 0 | 0 | 0 | 0 | met |
 | column_split (column.dl_split_mv) | at least 90 mV | 260.4 | 162.7 | 391.3 | met |
 
-The bitlines carry 14.3 and 13.7 fF of wiring against the schematic's 8 fF estimate, about 7 fF in
-the array and the rest in the periphery, and the read pair 8.7 and 8.4 fF against 3. With the
-extracted column in column_read the read-pair split at ss_cold falls from 201.6 to 112.9 mV
-(nominal), which leaves too little for the least of 30 samples. The whole-macro benches therefore still simulate the schematic column with the
+In the extraction of that run the bitlines carry 14.3 and 13.7 fF of wiring against the
+schematic's 8 fF estimate, and the read pair 8.7 and 8.4 fF against 3. A scratch copy of an
+earlier drawing, cut at the array's edge, put about 7 fF of the bitlines' wiring in the array.
+With the layout key set in a scratch copy of the configuration, column_read's read-pair split at
+ss_cold falls from 201.6 to 112.9 mV (nominal), and its least over 30 samples is 58.9 mV against
+90 (design notes, "The macro with the extracted column"). The whole-macro benches therefore still simulate the schematic column with the
 estimates; `doc/design_notes.rst` has the figures and the changes tried, and `signoff/pending` the
 open rows. The picture is `doc/column_layout.png`, made by `layout/picture.py`.
 

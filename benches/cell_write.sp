@@ -121,39 +121,40 @@ xp13 bl13 blb13 preb vdd 0 rdl3 rdlb3 wdl3 wdlb3 vdd vdd 0 legperiph
 xp14 bl14 blb14 preb vdd 0 rdl3 rdlb3 wdl3 wdlb3 vdd vdd 0 legperiph
 xp15 bl15 blb15 preb vdd 0 rdl3 rdlb3 wdl3 wdlb3 vdd vdd 0 legperiph
 
-* the metal-2 bitlines of 16 rows (about 40 um), which the block files leave to the layout
-xwbl0 bl0 0 cparasitic c=8f
-xwblb0 blb0 0 cparasitic c=8f
-xwbl1 bl1 0 cparasitic c=8f
-xwblb1 blb1 0 cparasitic c=8f
-xwbl2 bl2 0 cparasitic c=8f
-xwblb2 blb2 0 cparasitic c=8f
-xwbl3 bl3 0 cparasitic c=8f
-xwblb3 blb3 0 cparasitic c=8f
-xwbl4 bl4 0 cparasitic c=8f
-xwblb4 blb4 0 cparasitic c=8f
-xwbl5 bl5 0 cparasitic c=8f
-xwblb5 blb5 0 cparasitic c=8f
-xwbl6 bl6 0 cparasitic c=8f
-xwblb6 blb6 0 cparasitic c=8f
-xwbl7 bl7 0 cparasitic c=8f
-xwblb7 blb7 0 cparasitic c=8f
-xwbl8 bl8 0 cparasitic c=8f
-xwblb8 blb8 0 cparasitic c=8f
-xwbl9 bl9 0 cparasitic c=8f
-xwblb9 blb9 0 cparasitic c=8f
-xwbl10 bl10 0 cparasitic c=8f
-xwblb10 blb10 0 cparasitic c=8f
-xwbl11 bl11 0 cparasitic c=8f
-xwblb11 blb11 0 cparasitic c=8f
-xwbl12 bl12 0 cparasitic c=8f
-xwblb12 blb12 0 cparasitic c=8f
-xwbl13 bl13 0 cparasitic c=8f
-xwblb13 blb13 0 cparasitic c=8f
-xwbl14 bl14 0 cparasitic c=8f
-xwblb14 blb14 0 cparasitic c=8f
-xwbl15 bl15 0 cparasitic c=8f
-xwblb15 blb15 0 cparasitic c=8f
+* the bitlines' wiring, which the block files leave to the layout: 14 fF, as on the drawn column's
+* extracted bitlines (about 7 fF in the array and 7 in the leg's periphery)
+xwbl0 bl0 0 cparasitic c=14f
+xwblb0 blb0 0 cparasitic c=14f
+xwbl1 bl1 0 cparasitic c=14f
+xwblb1 blb1 0 cparasitic c=14f
+xwbl2 bl2 0 cparasitic c=14f
+xwblb2 blb2 0 cparasitic c=14f
+xwbl3 bl3 0 cparasitic c=14f
+xwblb3 blb3 0 cparasitic c=14f
+xwbl4 bl4 0 cparasitic c=14f
+xwblb4 blb4 0 cparasitic c=14f
+xwbl5 bl5 0 cparasitic c=14f
+xwblb5 blb5 0 cparasitic c=14f
+xwbl6 bl6 0 cparasitic c=14f
+xwblb6 blb6 0 cparasitic c=14f
+xwbl7 bl7 0 cparasitic c=14f
+xwblb7 blb7 0 cparasitic c=14f
+xwbl8 bl8 0 cparasitic c=14f
+xwblb8 blb8 0 cparasitic c=14f
+xwbl9 bl9 0 cparasitic c=14f
+xwblb9 blb9 0 cparasitic c=14f
+xwbl10 bl10 0 cparasitic c=14f
+xwblb10 blb10 0 cparasitic c=14f
+xwbl11 bl11 0 cparasitic c=14f
+xwblb11 blb11 0 cparasitic c=14f
+xwbl12 bl12 0 cparasitic c=14f
+xwblb12 blb12 0 cparasitic c=14f
+xwbl13 bl13 0 cparasitic c=14f
+xwblb13 blb13 0 cparasitic c=14f
+xwbl14 bl14 0 cparasitic c=14f
+xwblb14 blb14 0 cparasitic c=14f
+xwbl15 bl15 0 cparasitic c=14f
+xwblb15 blb15 0 cparasitic c=14f
 vrdl0 rdl0 vdd 0
 vrdlb0 rdlb0 vdd 0
 vrdl1 rdl1 vdd 0
@@ -180,19 +181,20 @@ xo13 bl13 blb13 vdd 0 otherrows
 xo14 bl14 blb14 vdd 0 otherrows
 xo15 bl15 blb15 vdd 0 otherrows
 
-* write drivers, and the write pairs' wire across four legs as in column
+* write drivers, and the write pairs' wiring: 18 fF as on the drawn column's extracted pair (17.9 and
+* 13.5 fF), and 3 fF for the run across the other legs
 xwd0 d0 wen wdl0 wdlb0 vdd vdd 0 wrdriver
 xwd1 d1 wen wdl1 wdlb1 vdd vdd 0 wrdriver
 xwd2 d2 wen wdl2 wdlb2 vdd vdd 0 wrdriver
 xwd3 d3 wen wdl3 wdlb3 vdd vdd 0 wrdriver
-xwwdl0 wdl0 0 cparasitic c=3f
-xwwdlb0 wdlb0 0 cparasitic c=3f
-xwwdl1 wdl1 0 cparasitic c=3f
-xwwdlb1 wdlb1 0 cparasitic c=3f
-xwwdl2 wdl2 0 cparasitic c=3f
-xwwdlb2 wdlb2 0 cparasitic c=3f
-xwwdl3 wdl3 0 cparasitic c=3f
-xwwdlb3 wdlb3 0 cparasitic c=3f
+xwwdl0 wdl0 0 cparasitic c=21f
+xwwdlb0 wdlb0 0 cparasitic c=21f
+xwwdl1 wdl1 0 cparasitic c=21f
+xwwdlb1 wdlb1 0 cparasitic c=21f
+xwwdl2 wdl2 0 cparasitic c=21f
+xwwdlb2 wdlb2 0 cparasitic c=21f
+xwwdl3 wdl3 0 cparasitic c=21f
+xwwdlb3 wdlb3 0 cparasitic c=21f
 
 * bench sources, each through 500 ohm with 200 ps edges
 vaclk aclk_in 0 pwl(0 0 {start} 0 {start+edge} {vdd})

@@ -71,9 +71,8 @@ xrow a2 vss vss vss wlen wp1 iso wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl
 xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + wlrb0 wlrb1 wlrb2 wlrb3 wlrb4 wlrb5 wlrb6 wlrb7 wlrb8 wlrb9 wlrb10 wlrb11 wlrb12 wlrb13 wlrb14 wlrb15
 + preb rselb wsel rdl rdlb wdl wdlb sae wen iso so vss vdd vddp vss column
-* wire estimates, as the array gives them
-xwbl bl vss cparasitic c=8f
-xwblb blb vss cparasitic c=8f
+* The drawn column brings its bitlines' and its own pairs' wiring; the pairs' run across the other
+* three legs is estimated as the array gives it.
 xwrdl rdl vss cparasitic c=3f
 xwrdlb rdlb vss cparasitic c=3f
 xwwdl wdl vss cparasitic c=3f

@@ -92,7 +92,7 @@ def build_powerdown_schedule():
     return finish_schedule(cycles, preload, "powerdown")
 
 
-def finish_schedule(cycles, preload, prefix):
+def finish_schedule(cycles, preload, prefix, drawn=True):
     memory = dict(preload)
     for index, cycle in enumerate(cycles):
         cycle["edge"] = FIRST_EDGE + index * PERIOD
@@ -104,14 +104,33 @@ def finish_schedule(cycles, preload, prefix):
             "preload": [preload[word] for word in range(64)],
             "final": [memory[word] for word in range(64)],
             "stop": FIRST_EDGE + len(cycles) * PERIOD + TAIL,
-            "cells": [cell_path(w, b) for w in range(64) for b in range(4)]}
+            "cells": [[cell_node(w, b, node, drawn) for node in ("q", "qb")]
+                      for w in range(64) for b in range(4)]}
+
+
+# The sign-off simulates the extracted column, whose netlist is flat: inside it
+# the schematic's x1.n is called x1_n.
+DRAWN_INSTANCE = re.compile(r"^(xmac\.xarray\.xcol\d+)\.(.+)$")
+
+
+def drawn_name(node):
+    """A node's name as ngspice knows it when the column is the extracted one."""
+    match = DRAWN_INSTANCE.match(node)
+    return f"{match.group(1)}.{match.group(2).replace('.', '_')}" if match else node
 
 
 def cell_path(word, bit):
+    """The cell's instance path in the schematic."""
     row, select = word >> 2, word & 3
     column = 4 * bit + select
     leg = f"xcol{bit}.xleg" if select == 0 else f"xleg{column}"
     return f"xmac.xarray.{leg}.xc{row}"
+
+
+def cell_node(word, bit, node, drawn=True):
+    """A node of the cell (q or qb) as the run names it; with drawn, inside the extracted column."""
+    name = f"{cell_path(word, bit)}.{node}"
+    return drawn_name(name) if drawn else name
 
 
 class Pin:
@@ -194,7 +213,7 @@ TITLES = {"macro": "crossvt7 macro bench: diagonal pattern, inverse, power-down 
 
 IDLE_STATE = HERE / "idle_state.txt"
 SPICE = HERE.parent / "spice"
-CELL_NODE = re.compile(r"^xmac\.xarray\..*\.xc\d+\.")
+CELL_NODE = re.compile(r"^xmac\.xarray\..*[._]xc\d+[._]")
 
 
 
@@ -306,21 +325,20 @@ def deck(schedule):
     lines += ["", "* idle state as the operating point's start, so that plain Newton converges in a few steps",
               "* (gmin stepping from scratch took about a minute)"]
     # a node set on a net that a block no longer has is a syntax error, so such nodes are left out
-    nets = macro_nets()
+    nets = {drawn_name(net) for net in macro_nets()}
     for node, fraction in read_idle_state().items():
-        if node in nets:
-            lines.append(f".nodeset v({node})={{vdd*{fraction}}}")
+        if drawn_name(node) in nets:
+            lines.append(f".nodeset v({drawn_name(node)})={{vdd*{fraction}}}")
     lines += ["", "* preload: every word holds the complement of what is first written to it"]
     for word, bit in cells:
         value = (schedule["preload"][word] >> bit) & 1
-        path = cell_path(word, bit)
         high, low = ("{vdd}", "0") if value else ("0", "{vdd}")
-        lines.append(f".ic v({path}.q)={high} v({path}.qb)={low}")
+        lines.append(f".ic v({cell_node(word, bit, 'q')})={high} v({cell_node(word, bit, 'qb')})={low}")
     saved = ["v(clk)", "v(iso)"] + [f"v(q{b})" for b in range(4)]
     saved += [f"v(xmac.wl{r})" for r in range(ROWS)] + ["i(vvdd)"]
     if prefix == "powerdown":
         saved += ["v(xmac.vddp)"] + [f"i(v{pin.name})" for pin in stimulus(schedule)]
-    cell_nodes = [f"v({cell_path(w, b)}.{n})" for w, b in cells for n in ("q", "qb")]
+    cell_nodes = [f"v({cell_node(w, b, n)})" for w, b in cells for n in ("q", "qb")]
     lines += ["", ".save " + " ".join(saved)]
     for start in range(0, len(cell_nodes), 8):
         lines.append(".save " + " ".join(cell_nodes[start:start + 8]))

@@ -41,7 +41,7 @@ def build_schedule():
               {"kind": "deselect", "addr": 22, "data": 0b1111, "we": 1},
               {"kind": "read", "addr": 22},
               {"kind": "read", "addr": 9}]
-    return finish_schedule(cycles, preload, "energy")
+    return finish_schedule(cycles, preload, "energy", drawn=False)
 
 
 def source_name(net):

@@ -1,5 +1,6 @@
 * sense_offset: sense-amplifier input offset by bisection in one run
 .include $ROOT/spice/colleg.sp
+.include $ROOT/spice/column.sp
 
 * common mode 150 mV below VDD, as on the read pair at sae in a read
 .param vcm=0.15
@@ -8,19 +9,17 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* Read pair loaded as in the array: the four legs' read mux devices, the selected one on to its
-* bitlines, and the pair's wire. The selected bitlines carry the junctions of 16 cells (11.4 fF,
-* measured on colleg at tt) and the bitline wire estimate besides the leg's own devices, and are set
-* through 20 kohm, so one mismatch sample is held across every trial.
+* The drawn column: its sense amplifier, leg and 16 cells with their wiring, as extracted. The
+* read mux is on and the word lines are off, and the bitlines are set through 20 kohm, so one
+* mismatch sample is held across every trial. The other three legs load the read pair with their
+* mux devices, and the pair's run across them is estimated as in the array.
 vbl sbl 0 dc {vdd-vcm}
 vblb sblb 0 dc {vdd-vcm}
 rbl sbl bl 20k
 rblb sblb blb 20k
-xcbl bl vss cparasitic c=11.4f
-xcblb blb vss cparasitic c=11.4f
-xwbl bl vss cparasitic c=8f
-xwblb blb vss cparasitic c=8f
-xsel bl blb vdd vss vss dl dlb vdd vdd vdd vdd vss legperiph
+xdut bl blb vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ preb vss vss dl dlb wdl wdlb sae vss iso out vss vdd vdd vss column
 xoff1 vdd vdd vdd vdd vss dl dlb vdd vdd vdd vdd vss legperiph
 xoff2 vdd vdd vdd vdd vss dl dlb vdd vdd vdd vdd vss legperiph
 xoff3 vdd vdd vdd vdd vss dl dlb vdd vdd vdd vdd vss legperiph
@@ -38,11 +37,10 @@ xiso2 iso_n iso vdd vdd vss inv
 xsae1 sae_in sae_n vdd vdd vss inv
 xsae2 sae_n sae vdd vdd vss inv wn=0.3u wp=0.6u
 
-xdut dl dlb preb sae iso out vdd vdd vss senseamp
 xq out qn vdd vdd vss inv
 
 .control
-save v(xdut.a) v(xdut.b) v(sbl)
+save v(xdut.xsa.a) v(xdut.xsa.b) v(sbl)
 set range = 0.064
 set lo = -$range
 set hi = $range
@@ -53,7 +51,7 @@ set hi = $range
 tran 50p 3n
 let common = v(sbl)[0]
 set common = "$&common"
-let result = v(xdut.a)[length(v(xdut.a)) - 1] - v(xdut.b)[length(v(xdut.b)) - 1]
+let result = v(xdut.xsa.a)[length(v(xdut.xsa.a)) - 1] - v(xdut.xsa.b)[length(v(xdut.xsa.b)) - 1]
 if result > 0
   set hi = 0
 else
@@ -70,7 +68,7 @@ while $step < 9
   alter vblb dc = $&low
   destroy all
   tran 50p 3n
-  let result = v(xdut.a)[length(v(xdut.a)) - 1] - v(xdut.b)[length(v(xdut.b)) - 1]
+  let result = v(xdut.xsa.a)[length(v(xdut.xsa.a)) - 1] - v(xdut.xsa.b)[length(v(xdut.xsa.b)) - 1]
   if result > 0
     set hi = "$middle"
   else

@@ -221,7 +221,7 @@ TRACK_PITCH = 0.42
 # The bitlines take the first rows, next to the PMOS that reach them. The read pair has rows of its
 # own, between grounded shields (None), so that both halves see the same wiring and no clock runs
 # beside them. preb follows, on the row the sense amplifier takes it on.
-TOP_ROWS = ["bl", "blb", None, "rdl", "rdlb", None, "preb"]
+TOP_ROWS = ["bl", None, "blb", None, "rdl", None, "rdlb", None, None, "preb"]
 
 
 def tallest(specs):
@@ -294,25 +294,29 @@ def periphery(top, y, x_start, array_lines):
     p_pad = p_edge - tallest(P_STRIPS) - 0.45
     # Tracks share a row where their spans do not overlap: a first pass on a scratch cell gives
     # every terminal's x, which does not depend on the rows' heights.
-    # The sense amplifier sits right after the leg, so that the read pair stays short, and the write
-    # driver's tracks pass over it on Metal3.
+    # The sense amplifier sits right after the leg, so that the read pair stays short. The write
+    # driver sits left of the bitlines' drops and the array's supply lines, so that the write pair
+    # runs only from it to the leg: past the sense amplifier it carried 22 fF.
     scratch = layout.create_cell("scratch")
     spans = {net: [x] for net, x in array_lines.items()}
-    starts = []
-    x = x_start
+    widths = []
+    for n_strips, p_strips in GROUPS:
+        _, n_end = strips(scratch, 0, 0, n_strips, False, {}, 1)
+        _, p_end = strips(scratch, 0, 0, p_strips, True, {}, 1)
+        widths.append(max(n_end, p_end))
+    # the write driver ends 0.7 um left of the first of those lines
+    starts = [x_start, min(VSS_LEFT_X, BL_X) - 0.7 + 2 * GRID - widths[1]]
+    far_left, wd_right = starts[1] - 0.6, starts[1] + widths[1] - 2 * GRID
     for index, (n_strips, p_strips) in enumerate(GROUPS):
-        starts.append(x)
         found = {}
-        _, n_end = strips(scratch, x, 0, n_strips, False, found, 1)
-        _, p_end = strips(scratch, x, 0, p_strips, True, found, 1)
+        strips(scratch, starts[index], 0, n_strips, False, found, 1)
+        strips(scratch, starts[index], 0, p_strips, True, found, 1)
         for net, places in found.items():
             spans.setdefault(net, []).extend(place[0] for place in places)
-        x = max(n_end, p_end)
-        if index == 0:
-            junction = x + 0.4
-            sa_x0 = junction + 0.6
-            sa_right = sa_x0 + GRID * len(SA_SLOTS)
-            x = sa_right + 1.0
+    junction = x_start + widths[0] + 0.4
+    sa_x0 = junction + 0.6
+    sa_right = sa_x0 + GRID * len(SA_SLOTS)
+    x = sa_right + 1.0
     layout.delete_cell(scratch.cell_index())
     end = x + 0.4
     for net in SA_PORTS:
@@ -349,17 +353,20 @@ def periphery(top, y, x_start, array_lines):
 
     # rails: Metal1 0.4 um, with ties under VSS and VDD
     for rail in (vdd_rail, vddp_rail):
-        box(top, "metal1", -0.5, rail - 0.2, right, rail + 0.2)
-    box(top, "metal1", -0.5, vss_rail - 0.2, right, vss_rail + 0.2)
-    for x in [i * 2.0 for i in range(int(right / 2.0) + 1)]:
+        box(top, "metal1", far_left, rail - 0.2, right, rail + 0.2)
+    box(top, "metal1", far_left, vss_rail - 0.2, right, vss_rail + 0.2)
+    for x in [i * 2.0 for i in range(math.ceil(far_left / 2.0), int(right / 2.0) + 1)]:
         box(top, "activ", x - 0.3, vss_rail - 0.175, x + 0.3, vss_rail + 0.175)
         box(top, "psd", x - 0.33, vss_rail - 0.205, x + 0.33, vss_rail + 0.205)
         contact(top, x, vss_rail, (0.15, 0.15))
-        if x > x_start:
+        if x > x_start or x < wd_right - 0.3:
             box(top, "activ", x - 0.3, vdd_rail - 0.175, x + 0.3, vdd_rail + 0.175)
             contact(top, x, vdd_rail, (0.15, 0.15))
-    box(top, "nwell", x_start - 1.0, vdd_rail + 0.6, right + 0.5, p_pad + 0.1)
-    box(top, "psd", x_start - 0.5, p_edge + 0.3, right, p_edge - 0.75 - max(spec[0] for spec in P_STRIPS))
+    p_bottom = p_edge - 0.75 - max(spec[0] for spec in P_STRIPS)
+    for x0, x1 in ((x_start - 1.0, right + 0.5), (far_left - 0.4, wd_right + 0.1)):
+        box(top, "nwell", x0, vdd_rail + 0.6, x1, p_pad + 0.1)
+    for x0, x1 in ((x_start - 0.5, right), (far_left, wd_right - 0.4)):
+        box(top, "psd", x0, p_edge + 0.3, x1, p_bottom)
 
     # drops and tracks
     for net, places in drops.items():
@@ -432,7 +439,7 @@ def n(net):
 LATCH_W, LATCH_L = 0.4, 0.3
 SA_SLOTS = (
     cmos(0.3, 0.15, ["vddp", "saeb"], ["vss", "saeb"], ["sae"])
-    + cmos(0.45, 0.15, ["vddp", None, None, "set"], ["set", "vss", "set", "vss"], ["saeb", "b", "abar"])
+    + cmos(0.9, 0.15, ["vddp", None, None, "set"], ["set", "vss", "set", "vss"], ["saeb", "b", "abar"])
     + cmos(0.3, 0.15, ["vddp", "abar"], ["vss", "abar"], ["a"])
     # isolation, read-pair precharge and the latch PMOS over the tail and the latch NMOS, in
     # common centroid (B A A B) between dummy gates; a and b each cross once
@@ -444,7 +451,7 @@ SA_SLOTS = (
        (None, ("g", "b", LATCH_W, LATCH_L)), (None, n("tail")), (None, ("g", "a", LATCH_W, LATCH_L)),
        (None, n("b")), (None, "dummy"), (None, None)]
     + cmos(0.3, 0.15, ["vddp", "bbar"], ["vss", "bbar"], ["b"])
-    + cmos(0.45, 0.15, ["vddp", None, None, "rst"], ["rst", "vss", "rst", "vss"], ["saeb", "a", "bbar"])
+    + cmos(0.9, 0.15, ["vddp", None, None, "rst"], ["rst", "vss", "rst", "vss"], ["saeb", "a", "bbar"])
     + cmos(0.6, 0.15, ["vddp", None, None, "out"], ["out", "vss", "out", "vss"], ["rst", "iso", "outb"])
     + cmos(0.6, 0.15, ["vddp", None, "outb"], ["outb", "vss", "outb"], ["set", "out"])
 )

@@ -112,11 +112,11 @@ def judge(schedule, waves, cells, vdd):
             charge = integrate(time, waves["i(vvdd)"], start, start + period)
             energy.append(-charge * vdd)
 
-    for cell, word_bit in zip(schedule["cells"], range(len(schedule["cells"]))):
+    for (q, qb), word_bit in zip(schedule["cells"], range(len(schedule["cells"]))):
         word, bit = divmod(word_bit, BITS)
         expect = (schedule["final"][word] >> bit) & 1
         try:
-            difference = cells[f"{cell}.q".lower()] - cells[f"{cell}.qb".lower()]
+            difference = cells[q.lower()] - cells[qb.lower()]
         except KeyError as error:
             raise WaveError(f"no final value for {error}") from error
         if abs(difference) < 0.1 * vdd or (difference > 0) != bool(expect):

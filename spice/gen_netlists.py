@@ -86,9 +86,10 @@ def array(split=False):
         f".subckt {name} {word_lines}",
         f"+ preb {bus('rselb', SELECTS)} {bus('wsel', SELECTS)} sae wen iso",
         f"+ {bus('d', BITS)} {bus('so', BITS)} {column_supplies} vss",
-        "* The block files carry no wire. Every leg's bitlines get the metal-2 wire of 16 rows (about",
-        "* 40 um), and each bit's read and write pairs their run across four legs (about 15 um). The",
-        "* drawn column's own extraction is not yet used here.",
+        "* The block files carry no wire. The drawn column brings its own in its extracted netlist (about",
+        "* 14 fF on each bitline, 7 in the array and 7 in the leg's periphery); each undrawn leg's bitlines",
+        "* get the same 14 fF, and each bit's read and write pairs their run across the other three legs",
+        "* (about 15 um of Metal3, 3 fF).",
     ]
     for bit in range(BITS):
         lines.append("")
@@ -99,14 +100,16 @@ def array(split=False):
             f" rdl{bit} rdlb{bit} wdl{bit} wdlb{bit}"
             f" sae wen iso so{bit} d{bit} {column_supplies} vss {column}"
         )
-        lines += [f"xw{net}{first} {net}{first} vss cparasitic c=8f" for net in ("bl", "blb")]
+        if split:
+            # column_split is a schematic copy, so it takes the undrawn legs' estimate
+            lines += [f"xw{net}{first} {net}{first} vss cparasitic c=14f" for net in ("bl", "blb")]
         for select in range(1, SELECTS):
             leg = SELECTS * bit + select
             lines.append(
                 f"xleg{leg} bl{leg} blb{leg} {word_lines} preb rselb{select} wsel{select}"
                 f" rdl{bit} rdlb{bit} wdl{bit} wdlb{bit} {leg_supplies} vss colleg"
             )
-            lines += [f"xw{net}{leg} {net}{leg} vss cparasitic c=8f" for net in ("bl", "blb")]
+            lines += [f"xw{net}{leg} {net}{leg} vss cparasitic c=14f" for net in ("bl", "blb")]
         lines += [f"xw{net}{bit} {net}{bit} vss cparasitic c=3f" for net in ("rdl", "rdlb", "wdl", "wdlb")]
     lines.append(".ends")
     return "\n".join(lines) + "\n"

@@ -26,12 +26,14 @@ xtail tail sae vss vss sg13_lv_nmos w=0.6u l=0.13u
 * output latch, set and reset only while sae is high
 * Both latch nodes fall together to 0.35 to 0.4 V before they part, which is below a plain gate's
 * threshold at every corner. Set therefore needs b low and a back high, and reset the opposite, so a
-* latch that has not yet decided drives neither.
+* latch that has not yet decided drives neither. Their PMOS stacks are 0.9u: set runs about 9 fF of
+* wire across the drawn amplifier to outb's gate, and at 0.45u it rose 3.2 ns after b fell at
+* ss_cold (column_read, nominal), against 0.9 ns for b itself.
 xsaeb sae saeb vddp vdd vss inv
 xinva a abar vddp vdd vss inv
 xinvb b bbar vddp vdd vss inv
-xset saeb b abar set vddp vdd vss nor3 wp=0.45u
-xrst saeb a bbar rst vddp vdd vss nor3 wp=0.45u
+xset saeb b abar set vddp vdd vss nor3 wp=0.9u
+xrst saeb a bbar rst vddp vdd vss nor3 wp=0.9u
 xout rst iso outb out vddp vdd vss nor3 wp=0.6u
 xoutb set out outb vddp vdd vss nor2
 .ends

@@ -1,20 +1,23 @@
 * crossvt7 word-line generator: replica-timed wlen, wp1, sae and done
 .include gates.sp
-.subckt wlgen aclk wr iso wlen wp1 sae done vdd vddp vss k=1 kread=9 wpg=0.6u wpd=0.9u wpgl=0.8u
+.subckt wlgen aclk wr iso wlen wp1 sae done vdd vddp vss k=1 kread=12 wpg=0.6u wpd=0.9u wpgl=0.8u
 
 * Replica column, a quarter of a bitline long. k cells discharge it in a write and kread cells in a
 * read, each through a pass gate and pull-down sized as PGR and PDR of bitcell7t (the weaker read
-* side), so wpg and wpd change with the cell. One cell on a quarter bitline discharges it as four do
-* a whole one. The on cells are merged into one pass gate and one pull-down per group; the junctions
-* of the line's 4 cells sit on the first pass gate, and the second is given almost none. The trip
-* gates on rbl do not scale with it, so kread is 9 and not 7.
+* side), so wpg and wpd change with the cell. The on cells are merged into one pass gate and one
+* pull-down per group; the junctions of the line's 4 cells sit on the first pass gate, and the
+* second is given almost none. The read cells' gates also load the replica word line, and that load,
+* more than rbl's own fall, sets how late SAE fires: with the extracted column in column_read, kread
+* 9 gave a least split of 30 samples at ss_cold of 76 mV, and 12 gives 117 mV (nominal 149 and 182).
 xrpg rbl rwl rn vss sg13_lv_nmos w={k*wpg} l=0.13u
 + ad={4*wpg*0.34u} as={k*wpg*0.34u} pd={4*2*(wpg+0.34u)} ps={k*2*(wpg+0.34u)}
 xrpd rn vdd vss vss sg13_lv_nmos w={k*wpd} l=0.13u
 xrpgr rbl rwl rnr vss sg13_lv_nmos w={(kread-k)*wpg} l=0.13u
 + ad=1e-15 as={(kread-k)*wpg*0.34u} pd=1e-9 ps={(kread-k)*2*(wpg+0.34u)}
 xrpdr rnr wrb vss vss sg13_lv_nmos w={(kread-k)*wpd} l=0.13u
-xrwire rbl vss cparasitic c=2f
+* a quarter of the wiring that a read cell discharges: the drawn bitline's 14 fF and the read
+* pair's 11 fF
+xrwire rbl vss cparasitic c=6f
 
 * replica precharge, and a quarter of the drains of a real column's equalizer and mux devices
 xrpre rbl ack vddp vdd sg13_lv_pmos w=0.15u l=0.13u

@@ -27,7 +27,7 @@ def schedule(reads):
               {"kind": "write", "addr": 5, "data": 0b1010, "edge": 60e-9}]
     for index, expect in enumerate(reads):
         cycles.append({"kind": "read", "addr": 5, "expect": expect, "edge": 110e-9 + index * PERIOD})
-    cells = ["cell_w5_b0", "cell_w5_b1"]
+    cells = [["cell_w5_b0.q", "cell_w5_b0.qb"], ["cell_w5_b1.q", "cell_w5_b1.qb"]]
     return {"period": PERIOD, "strobe": 25e-9, "cycles": cycles, "cells": cells,
             "final": [0b10, 0, 0, 0, 0, 0, 0, 0]}
 

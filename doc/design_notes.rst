@@ -432,3 +432,94 @@ what stands between the drawn column and the macro's rows.
 So the deck generator and the macro measurement need the extracted column's names, the stop at tt
 needs its cause found, and the split needs the wire estimates and the replica revisited, before
 the key can go into the configuration.
+
+The extracted column in the macro's benches
+-------------------------------------------
+
+The layout key now stands in the configuration, so the macro, power-down, column_read and
+sense_offset benches simulate the column's extracted netlist. What it took, each step measured with
+``signoff sim signoff/crossvt7.toml BENCH --corner C`` on the extracted column:
+
+* **Coupling inside the differential pairs.** The read pair's halves ran on neighbouring rows and
+  coupled by 3.23 fF, the bitlines by 2.24 fF. A coupling between the two halves of a pair counts
+  twice against their difference, so grounded shield rows now run between bl and blb and between
+  rdl and rdlb. The coupling fell to 0.69 and 1.04 fF (the rest of the latter lies in the array), and
+  the column bench's split rose from 260.4 to 295.5 mV at tt and from 162.7 to 189.0 at ss_cold.
+* **An offset drawn into the sense amplifier.** sense_offset now holds the extracted column (its
+  bitlines set through 20 kohm, word lines off) instead of the schematic amplifier. Its nominal
+  offset at tt was -8.4 mV against 0.1 on the schematic: latch node a ran beside preb, which
+  switches, and carried 7.86 fF against b's 7.00. With preb moved one row away, a and b carry 7.30 and
+  7.20 fF and the nominal offset was -5.6 mV (-4.4 at 0.7 V). Once set, reset and tail were kept off
+  the rows beside saeb, sae and preb (below), set came to couple 0.71 fF into b against reset's
+  0.22 fF into a, and the nominal offset is -7.4 mV at tt. It stays in the figure and is not
+  trimmed; the sigma over 50 samples at ff_hot was 10.75 mV before that last change.
+* **A slow output.** At ss_cold the output followed SAE 7.1 ns later against 2.3 on the schematic.
+  A trace of the nominal column_read run showed b falling 0.9 ns after SAE and set rising 3.2 ns
+  after that: set runs about 9 fF of wire from the set gate, left of the latch, to outb's gate at the
+  far right, through three series PMOS of 0.45 um. At 0.9 um the output comes 2.0 ns sooner
+  (out_ns 18.41 to 16.36 ns at ss_cold). Moving the output latch next to the set gate only moves the
+  long wire to reset or to out, because the latch nodes must stay short.
+* **Nets kicked past the rails.** A macro run at ss_cold and 0.7 V stopped in a read, right as SAE
+  rose (below). Its trace showed the latch's tail, which floats until SAE, at 0.74 V before SAE and
+  0.86 V as it rose, on a 0.7 V supply: 0.93 fF of its 2.57 fF of wiring coupled it to sae and
+  0.52 fF to preb, on the neighbouring rows. set, beside saeb over 15 um, dipped to -52 mV. The row
+  allocator now keeps tail off the rows beside sae and preb, and set and reset off the rows beside
+  saeb: tail carries 1.24 fF (0.25 to sae) and set couples 1.20 fF to saeb instead of 3.68.
+* **The write pair.** The write driver sat past the sense amplifier, so the write pair ran over it:
+  21.7 and 24.0 fF. The driver now sits left of the array's bitline drops and supply lines, and the
+  pair carries 17.9 and 13.5 fF, most of it beside the driver's own enable lines.
+* **The replica.** With the drawn load the least split of 30 samples at ss_cold was 69 mV. A larger
+  replica wire (2 to 6 fF, a quarter of the drawn bitline and read pair) moved SAE by only 0.06 ns
+  and the least split to 76 mV, because the replica bitline's own fall is a small part of the delay
+  to SAE. Nominal column_read runs at ss_cold, fs_hot and tt with kread 4, 6, 9 and 12 gave splits of
+  81.6, 101.8, 148.9 and 181.5 mV at ss_cold: more read cells load the replica word line and so
+  delay SAE. kread is now 12. With the drawing as it now stands, the least read-pair split of 30
+  samples is 153.4 mV at tt, 121.9 at ss_cold, 202.8 at ff_hot, 137.3 at sf_cold and 144.7 at
+  fs_hot (bitlines 156.0, 124.6, 208.0, 138.7 and 151.1).
+* **Names.** The extracted netlist is flat inside the column (xcol0.xleg.xper.wselb is
+  xcol0.xleg_xper_wselb). signoff maps the names of a deck's own top-level instance, but not those
+  inside the array, which the whole-macro decks include, so gen_benches.py now writes the extracted
+  names for the node sets, the cells' initial states and the saved cell nodes, and the schedules list
+  each cell's q and qb as simulated.
+* **Estimates.** The column's own bitlines lost their 8 fF estimate. The undrawn legs' bitlines
+  take the drawn leg's 14 fF, and cell_write's bitlines and write pairs the drawn figures (14 fF and
+  18 fF, plus 3 fF for the pairs' run across the other legs). The energy bench still simulates a
+  schematic copy of the column with split supplies, so its figures are not those of the drawn column.
+
+Read energy with the drawn column
+---------------------------------
+
+The first macro run at tt with the extracted column (``signoff sim signoff/crossvt7.toml macro
+--corner tt`` on the drawing before the sense amplifier's rows were kept apart) read right, with an
+access time of 8.45 ns, but took 567.9 fJ a read against the limit of 400 fJ and 397.5 fJ on the
+schematic. The energy bench cannot split this by block yet, because it needs a supply pair for each
+block and the extraction has one. Counted from the extraction of each drawn column, the wiring of
+the nets that switch in a read is about 10 fF on preb, 4.5 on sae, 5.6 on saeb, 7.3 and 7.2 on the
+latch nodes, 7.6 on set or 3.8 on reset, 2.8 or 3.3 on abar or bbar and 1.2 on the tail. Weighted by
+how far each swings in a read, that is about 39 fF a column, or about 100 fJ a read at 0.8 V over
+the four bits (an estimate from the capacitances, not a measurement). The rest comes from the bitlines: each leg now carries the
+drawn 14 fF of wire against 8, and SAE fires later (kread 12) to keep the split. The drawn sense
+amplifier is one row of 61 slots, 25 um long, so every one of its nets runs far; a folded amplifier
+over the width of four columns, a shorter preb run and a smaller bitline swing are the next steps.
+The row stays open in ``signoff/pending`` with this figure.
+
+The macro run stopped at ss_cold
+--------------------------------
+
+With the extracted column the tt runs at 0.8 and 0.7 V ran through with no error, but every run at
+ss_cold stopped with "timestep too small" (``signoff sim signoff/crossvt7.toml macro --corner
+ss_cold``, which also runs 0.7 V): at 0.75 V at 1,074 ns in a read of word 15, at 0.7 V at 931.8 ns
+in a read of word 0. Each stop falls in a read, between SAE's rise and the output's switch. The node
+that ngspice names, xmac.xheader.weakb, is only the first in equation order.
+
+A copy of the 0.7 V deck that saves the sense amplifiers' nodes and ends at 940 ns stopped at the
+same 931.786 ns. Its last accepted steps were 1.6 and 1.07 ns long, the first of them across SAE's
+rise: between two accepted points the tail went from 0.73 to 0.86 V and then to 0.24 V. The PSP
+devices have no Newton limiting, so one iteration that runs far from the last good point ends the
+run (R15 of the design review).
+
+Tying the latch's dummy gates to VSS (they were floating poly, which signoff holds with 1e15 ohm)
+moved the 0.75 V stop to 1,324 ns. Keeping tail, set and reset off the rows beside sae, preb and
+saeb moved it to 2,873.8 ns (a read of word 37, 13.8 ns after the edge, with steps of 0.1 to 0.3 ns
+before it) and the 0.7 V stop to 1,181 ns. Each change of the coupling inside the amplifier moves the
+stop and none has removed it yet.

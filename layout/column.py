@@ -192,7 +192,8 @@ def array(top, y):
 # Each strip: (w, l, nodes, gates), and the devices' own widths where they differ from w.
 GRID = 0.41
 # Groups side by side, each with its NMOS and PMOS strips over the same stretch of the channel, so
-# that tracks stay short.
+# that tracks stay short. Every width and length is the schematic's (spice/colleg.sp, spice/column.sp
+# and spice/senseamp.sp, where each size has its reason beside it); LVS holds them equal.
 GROUPS = [
     # leg: write mux (NMOS halves in two fingers) and its select inverter; bitline precharge,
     # equalizer, read mux and the write mux's PMOS halves
@@ -456,6 +457,9 @@ SA_SLOTS = (
     + cmos(0.6, 0.15, ["vddp", None, "outb"], ["outb", "vss", "outb"], ["set", "out"])
 )
 SA_PORTS = ("rdl", "rdlb", "preb")
+# Nets kept off neighbouring rows. Beside sae and preb the latch's tail, which floats until SAE,
+# was kicked 0.16 V above VDD, and beside saeb, set was kicked below ground by 3.7 fF.
+APART = {frozenset(pair) for pair in (("tail", "sae"), ("tail", "preb"), ("set", "saeb"), ("rst", "saeb"))}
 SA_RAILS = {"vddp", "vss"}
 
 
@@ -501,7 +505,7 @@ def sense_amp(top, x0, p_edge, vddp_rail, first_track, fixed_rows):
     row_of = dict(fixed_rows)
     occupied = {}
     for net, row in row_of.items():
-        occupied.setdefault(row, []).append((min(spans[net]), max(max(spans[net]), min(spans[net]) + 0.46)))
+        occupied.setdefault(row, []).append((min(spans[net]), max(max(spans[net]), min(spans[net]) + 0.46), net))
     remaining = sorted(set(spans) - set(row_of), key=lambda net: (min(spans[net]), net))
     while remaining:
         ready = [net for net in remaining
@@ -512,11 +516,13 @@ def sense_amp(top, x0, p_edge, vddp_rail, first_track, fixed_rows):
         left = min(spans[net])
         right = max(max(spans[net]), left + 0.46)
         row = lowest
-        while any(not (right + 0.6 <= a or b + 0.6 <= left) for a, b in occupied.get(row, [])):
+        while (any(not (right + 0.6 <= a or b + 0.6 <= left) for a, b, _ in occupied.get(row, []))
+               or any(not (right <= a or b <= left) and frozenset((net, other)) in APART
+                      for near in (row - 1, row + 1) for a, b, other in occupied.get(near, []))):
             row += 1
         assert not highest_below or row <= min(highest_below), net
         row_of[net] = row
-        occupied.setdefault(row, []).append((left, right))
+        occupied.setdefault(row, []).append((left, right, net))
         remaining.remove(net)
     row_y = {net: first_track - TRACK_PITCH * row for net, row in row_of.items()}
     lowest_y = min(row_y.values())
@@ -531,7 +537,9 @@ def sense_amp(top, x0, p_edge, vddp_rail, first_track, fixed_rows):
             item = slot[side]
             x = slot_x(k)
             if item == "dummy":
-                box(top, "gatpoly", x - LATCH_L / 2, edge - sign * 0.18, x + LATCH_L / 2, edge + sign * (LATCH_W + 0.18))
+                # tied to the VSS rail by a contact under it, so that no gate floats
+                box(top, "gatpoly", x - LATCH_L / 2, edge + sign * (LATCH_W + 0.18), x + LATCH_L / 2, vss_rail - 0.15)
+                box(top, "cont", x - 0.08, vss_rail - 0.08, x + 0.08, vss_rail + 0.08)
                 continue
             if item is None:
                 continue
@@ -583,7 +591,10 @@ def sense_amp(top, x0, p_edge, vddp_rail, first_track, fixed_rows):
     # VSS rail with substrate ties, implants
     right = slot_x(len(SA_SLOTS))
     box(top, "metal1", x0 - 1.3, vss_rail - 0.2, right, vss_rail + 0.2)
+    dummies = [slot_x(k) for k, slot in enumerate(SA_SLOTS) if slot[1] == "dummy"]
     for x in [x0 + 2.0 * i for i in range(int((right - x0) / 2.0) + 1)]:
+        if any(abs(x - dummy) < 0.7 for dummy in dummies):
+            continue
         box(top, "activ", x - 0.3, vss_rail - 0.175, x + 0.3, vss_rail + 0.175)
         box(top, "psd", x - 0.33, vss_rail - 0.205, x + 0.33, vss_rail + 0.205)
         contact(top, x, vss_rail, (0.15, 0.15))

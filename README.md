@@ -79,12 +79,13 @@ The read energy by block, the crossings of the ranges and the CPU cost of each b
 `layout/column.py` draws one column with klayout.db: 16 cells with a tap row every eight, the
 precharge and equalizer, one mux leg, the write driver and the sense amplifier. The cells are 5.15
 by 2.4 um with the bitlines on Metal2 and the supplies on Metal4. The leg and the write driver stand
-in strips of NMOS and PMOS around a channel of Metal3 rows. The bitlines take the channel's first
-rows, and the read pair has shielded rows of its own. The sense amplifier sits right after the leg as a block of its own: one PMOS row and one
-NMOS row on the 0.41 um grid, gates shared by both rows where they can be, and its nets on Metal2
-rows between them. Its latch NMOS pair is common-centroid (B A A B) between dummy gates, and the two
-latch nodes lie on rows beside one half of the read pair each (7.45 and 6.72 fF of wiring in the
-extraction of the run below).
+in strips of NMOS and PMOS around a channel of Metal3 rows; the write driver sits left of the
+array's bitline drops and the leg right of them, so that the write pair runs only between the two.
+The bitlines take the channel's first rows and the read pair the next, with a grounded shield row
+between the two halves of each pair. The sense amplifier sits right after the leg as a block of its
+own: one PMOS row and one NMOS row on the 0.41 um grid, gates shared by both rows where they can be,
+and its nets on Metal2 rows between them. Its latch NMOS pair is common-centroid (B A A B) between
+dummy gates tied to VSS, and the two latch nodes lie on rows beside one half of the read pair each.
 
 `signoff/column.toml` checks the column in the kit's DRC deck, matches it against `spice/column.sp`
 and simulates the extracted netlist (capacitance only) in a short bench, a write of 0 and reads of 1
@@ -98,16 +99,15 @@ and 0 with the controls from sources through two inverters each. The figures bel
 | LU.b, own script (`make rules`) | N+ within 20 um of a tie | 9.887 um | | | met |
 | wide-metal spacing, own script | 0 violations | 0 | | | met |
 | column_write_read (column.errors) | 0 | 0 | 0 | 0 | met |
-| column_split (column.dl_split_mv) | at least 90 mV | 260.4 | 162.7 | 391.3 | met |
+| column_split (column.dl_split_mv) | at least 90 mV | 284.5 | 178.9 | 419.2 | met |
 
-In the extraction of that run the bitlines carry 14.3 and 13.7 fF of wiring against the
-schematic's 8 fF estimate, and the read pair 8.7 and 8.4 fF against 3. A scratch copy of an
-earlier drawing, cut at the array's edge, put about 7 fF of the bitlines' wiring in the array.
-With the layout key set in a scratch copy of the configuration, column_read's read-pair split at
-ss_cold falls from 201.6 to 112.9 mV (nominal), and its least over 30 samples is 58.9 mV against
-90 (design notes, "The macro with the extracted column"). The whole-macro benches therefore still simulate the schematic column with the
-estimates; `doc/design_notes.rst` has the figures and the changes tried, and `signoff/pending` the
-open rows. The picture is `doc/column_layout.png`, made by `layout/picture.py`.
+In the extraction of that run (tt) the bitlines carry 14.4 and 14.5 fF of wiring, the read pair
+8.1 and 7.3 fF, the write pair 17.9 and 13.5 fF and the latch nodes 7.3 and 7.2 fF.
+`signoff/crossvt7.toml` holds the column's layout key, so every bench that holds the column (macro,
+powerdown, column_read, sense_offset) simulates this extracted netlist. The undrawn legs and
+cell_write, which builds its row from the blocks' parts, take the drawn figures as wire estimates.
+`doc/design_notes.rst` ("The extracted column in the macro's benches") has the changes this took.
+The picture is `doc/column_layout.png`, made by `layout/picture.py`.
 
 `signoff/column.toml` also plants three faults, each a patch in `tests/faults/` that signoff applies
 to a copy: Via1 drawn with too little Metal1 around it (DRC must fail), the leg's read mux wired

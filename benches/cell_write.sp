@@ -278,8 +278,9 @@ let p1delay = calwlrbrise - calrise - edge/2
 let offdelay = calwlfall - calfall - edge/2
 
 * Judged writes. WL rises about 0.5 ns into a write, and precharge, write mux and driver follow WL
-* down 1.5 ns later, with the next write's data. Precharge then runs for 6 ns, because 1.2 ns left
-* a half-selected bitline at 0.46 V at ss_cold.
+* down 1.5 ns later, with the next write's data. Precharge then runs for 9 ns: 1.2 ns left a
+* half-selected bitline at 0.46 V at ss_cold, and with the drawn bitlines' 14 fF of wire 6 ns left
+* one at 0.714 V in 168 of 200 samples at ss_cold (clean-clone CI run of commit a0bc54e).
 compose phase1 values 1.5 0.6 1
 compose phase2 values 1 1 0.6
 set plpoints = ( 0 $&supply $&judged $&supply )
@@ -311,7 +312,7 @@ while index < 3
   set evenpoints = ( $evenpoints $&done $&oddlevel $&done1 $&evenlevel )
   set oddpoints = ( $oddpoints $&done $&evenlevel $&done1 $&oddlevel )
   let starts[index] = begin
-  let begin = done + 6n
+  let begin = done + 9n
   if index = 0
     set plpoints = ( $plpoints $&begin $&supply )
     set p1points = ( $p1points $&begin 0 )

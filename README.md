@@ -36,40 +36,45 @@ stay on VDD and keep the data.
 
 ## Results
 
-Every figure below comes from the schematic (transistor level with estimated wire loads; the
-drawn column is not part of this configuration yet) and from the clean-clone `.ci/run` of commit
-64b8b62, which ended `SIGNOFF OPEN` for crossvt7 and `SIGNOFF PASS` for the column after 4,040 s of
-wall time. Its circuits and benches are those of this commit. Mismatch rows give the least or the sigma over their samples. `signoff/pending` holds
-every row that is not met and every part that is not built yet.
+The macro's benches simulate the drawn column's extracted netlist (the other blocks are transistor
+level with estimated wire loads). The figures below come from the clean-clone `.ci/run` of commit
+a0bc54e, which took 4,438 s of wall time and ended `SIGNOFF PASS` for the column and `SIGNOFF FAIL`
+for crossvt7: the macro run at ss_cold stopped, which `signoff/pending` holds, and 168 of the 200
+cell_write runs at ss_cold were refused by the bench's own precharge check. The next commit gives
+the bench's writes 9 ns of precharge instead of 6; its cell_write figures at ss_cold and sf_cold
+come from `signoff sim` runs of that commit (below), and it has not been through a whole CI run.
+Mismatch rows give the least or the sigma over their samples. `signoff/pending` holds every row
+that is not met and every part that is not built yet.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
 | pattern_typical (macro.errors) | 0 | 0 | tt | met |
-| pattern (macro.errors) | 0 | 0 | five corners | met |
-| access_time (macro.access_ns) | at most 25 ns | 16.18 ns | ss_cold (3.20 at ff_hot, 6.85 at tt) | met |
-| wake_read (powerdown.wake_ns) | at most 400 ns | 265.1 ns | ss_cold (252.2 to 265.1 over five corners) | met |
-| bitline_split (column_read.split_mv, least of 30) | budget 90 mV | 108.4 mV | ss_cold | met (stretch row) |
-| sense_offset_sigma (sense_offset.offset_mv, 50 samples) | budget 15 mV | 12.96 mV | ff_hot (11.31 to 12.96) | met (stretch row) |
-| split_over_offset (goal) | at least 6 | 8.36 | least split over largest sigma | met |
-| write_margin (cell_write.write_fails, 200 samples) | 0 | 0 | five corners, 0.75 V | met |
-| half_select (cell_write.halfselect_flips, 200 samples) | 0 | 0 | five corners, 0.75 V | met |
-| read_energy (macro.read_energy_fj) | at most 400 fJ | 397.5 fJ | tt | met |
-| powerdown_current (powerdown.pd_current_ua) | at most 2 uA | 0.464 uA | ff_hot | met |
+| pattern (macro.errors) | 0 | 0 at tt, ff_hot, sf_cold, fs_hot; the ss_cold run stops at 2,873.8 ns | five corners | open (pending) |
+| access_time (macro.access_ns) | at most 25 ns | 11.38 ns at sf_cold, 8.19 at tt, 3.76 at ff_hot; not measured at ss_cold (19.63 ns in the power-down bench's reads there) | | open (pending) |
+| wake_read (powerdown.wake_ns) | at most 400 ns | 268.6 ns | ss_cold (252.8 to 268.6 over five corners) | met |
+| bitline_split (column_read.split_mv, least of 30) | budget 90 mV | 116.5 mV | ss_cold | met (stretch row) |
+| sense_offset_sigma (sense_offset.offset_mv, 50 samples) | budget 15 mV | 12.57 mV | tt (11.90 to 12.57) | met (stretch row) |
+| split_over_offset (goal) | at least 6 | 9.27 | least split over largest sigma | met |
+| write_margin (cell_write.write_fails, 200 samples) | 0 | 0 | tt, ff_hot, sf_cold, fs_hot in CI; ss_cold see below | met |
+| half_select (cell_write.halfselect_flips, 200 samples) | 0 | 0 | as above | met |
+| read_energy (macro.read_energy_fj) | at most 400 fJ | 554.9 fJ | tt | missed (pending) |
+| powerdown_current (powerdown.pd_current_ua) | at most 2 uA | 0.472 uA | ff_hot | met |
 | powerdown_retention (powerdown.errors) | 0 | 0 | five corners | met |
 | model_access, sequencer rows | | not built | | pending |
-| pattern_0v7 (stretch) | 0 | 0 (access 11.80 ns) | tt, 0.7 V | met (stretch) |
-| read_energy_stretch | at most 200 fJ | 397.5 fJ | tt | missed (stretch) |
+| pattern_0v7 (stretch) | 0 | 0 (access 14.12 ns) | tt, 0.7 V | met (stretch) |
+| read_energy_stretch | at most 200 fJ | 554.9 fJ | tt | missed (stretch) |
 
 Rows of the design review, held in the project's configuration:
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| write_t2_short (cell_write.write_fails_short_t2) | 0 | 0 in 200 samples at five corners | met |
-| halfselect_short (cell_write.halfselect_flips_short) | 0 | 0 in 200 samples at five corners | met |
+| write_t2_short (cell_write.write_fails_short_t2) | 0 | 0 in 200 samples at tt, ff_hot, sf_cold and fs_hot | met there |
+| halfselect_short (cell_write.halfselect_flips_short) | 0 | 0 in 200 samples at tt, ff_hot, sf_cold and fs_hot | met there |
 | read_disturb (column_read.disturb_flips) | 0 | 0 in 30 samples at five corners | met |
-| wl_peak (powerdown.wl_peak_mv) | at most 50 mV | 6.86 mV (sf_cold) | met |
-| data_line_split (column_read.dl_split_mv, least of 30) | 90 mV | 106.2 mV (ss_cold) | met (stretch) |
-| dl_split_over_offset (goal) | at least 6 | 8.19 | met |
+| wl_peak (powerdown.wl_peak_mv) | at most 50 mV | 6.35 mV (sf_cold) | met |
+| data_line_split (column_read.dl_split_mv, least of 30) | 90 mV | 113.3 mV (ss_cold) | met (stretch) |
+| dl_split_over_offset (goal) | at least 6 | 9.01 | met |
+
 
 The read energy by block, the crossings of the ranges and the CPU cost of each bench are in
 `doc/energy.rst`, `doc/crossings.rst` and `doc/cpu.rst`.

@@ -523,3 +523,19 @@ moved the 0.75 V stop to 1,324 ns. Keeping tail, set and reset off the rows besi
 saeb moved it to 2,873.8 ns (a read of word 37, 13.8 ns after the edge, with steps of 0.1 to 0.3 ns
 before it) and the 0.7 V stop to 1,181 ns. Each change of the coupling inside the amplifier moves the
 stop and none has removed it yet.
+The clean-clone CI run of commit a0bc54e stopped at the same 2,873.8 ns, so the stop is repeatable.
+Three copies of the ss_cold runs with tighter step control (charge tolerance 0.25 fC, reltol 5e-4,
+trtol 3) were started and then stopped by us before they ended, to leave the machine to that CI run;
+they gave no result. The next attempts are in the circuit: the amplifier's coupling, and what a
+Newton step across the latch's firing does to its floating tail.
+
+cell_write's precharge between writes
+-------------------------------------
+
+In the clean-clone CI run of commit a0bc54e, 168 of the 200 cell_write runs at ss_cold gave no
+figure: the bench's own check found a bitline at 0.714 to 0.729 V, against at least 0.73 V, when its
+second or third judged write began. The bitlines now carry the drawn 14 fF of wire instead of 8, and
+the bench gave its precharge 6 ns between writes. It now gives 9 ns, which 40 samples at ss_cold
+passed with every write row at 0. The macro itself leaves the rest of a 50 ns cycle for precharge.
+The nominal cell_write runs at tt, ss_cold and sf_cold that we ran before that CI run passed the
+check, so the shortfall showed only under mismatch.

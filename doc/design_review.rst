@@ -108,8 +108,9 @@ R14 to R17.
        pair, the replica is a quarter of a column and a row and times SAE for about 200 mV on the
        read pair, and only the selected predecode line driver switches.
      - macro: read_energy_fj (row read_energy); column_read split figures; doc/energy.rst
-     - Met: 397.5 fJ at tt, and the split rows at five corners with 30 samples (the clean-clone CI run of commit b6ff857); the blocks'
-       own budgets are open (pending)
+     - Open: 397.5 fJ at tt on the schematic (the clean-clone CI run of commit b6ff857), but 554.87 fJ
+       with the extracted column (the clean-clone CI run of commit a0bc54e), against 400 (pending,
+       read_energy); the split rows are met at five corners with 30 samples in that run
    * - R15
      - high
      - The whole-macro runs converged only under forced short steps. The PSP devices have no Newton
@@ -117,15 +118,17 @@ R14 to R17.
        circuit's own step control with a 0.5 fC charge tolerance, node sets of the idle state, and
        keepers that never fight their latch's input.
      - macro and powerdown at five corners, with no step-mark source; counts in doc/cpu.rst
-     - Met: macro at five corners and 0.7 V and powerdown at five corners run through with errors 0
-       (the clean-clone CI run of commit b6ff857)
+     - Open: on the schematic the macro at five corners and 0.7 V and powerdown at five corners ran
+       through with errors 0 (the clean-clone CI run of commit b6ff857). With the extracted column
+       (the clean-clone CI run of commit a0bc54e) all ran through except the macro at ss_cold, which
+       stops at 2,873.8 ns in a read (pending, pattern; design notes)
    * - R16
      - high
      - CI took 115 of its 120 minutes. One transient per cell_write run, no process renicing, the
        whole-macro rows first in the locked file, and the CPU table of the architecture.
      - doc/cpu.rst and the wall time of the clean-clone .ci/run
-     - Open: the whole-macro runs take 39 to 42 CPU-minutes each and a cell_write run about 11 s,
-       against 20 minutes and 3 s, and the clean-clone .ci/run of commit 64b8b62 took 4,040 s against
+     - Open: the whole-macro runs take 38 to 45 CPU-minutes each and a cell_write run about 12 s,
+       against 20 minutes and 3 s, and the clean-clone .ci/run of commit a0bc54e took 4,438 s against
        60 minutes (pending, ci_cost)
    * - R17
      - high

@@ -40,9 +40,10 @@ The macro's benches simulate the drawn column's extracted netlist (the other blo
 level with estimated wire loads). The figures below come from the clean-clone `.ci/run` of commit
 a0bc54e, which took 4,438 s of wall time and ended `SIGNOFF PASS` for the column and `SIGNOFF FAIL`
 for crossvt7: the macro run at ss_cold stopped, which `signoff/pending` holds, and 168 of the 200
-cell_write runs at ss_cold were refused by the bench's own precharge check. The next commit gives
-the bench's writes 9 ns of precharge instead of 6; its cell_write figures at ss_cold and sf_cold
-come from `signoff sim` runs of that commit (below), and it has not been through a whole CI run.
+cell_write runs at ss_cold were refused by the bench's own precharge check. Commit ced5faa gives
+the bench's writes 9 ns of precharge instead of 6; before it went into CI, 40 samples of cell_write
+at ss_cold passed the check with every write row at 0 (`signoff sim ... cell_write --corner ss_cold
+--samples 40`).
 Mismatch rows give the least or the sigma over their samples. `signoff/pending` holds every row
 that is not met and every part that is not built yet.
 
@@ -55,8 +56,8 @@ that is not met and every part that is not built yet.
 | bitline_split (column_read.split_mv, least of 30) | budget 90 mV | 116.5 mV | ss_cold | met (stretch row) |
 | sense_offset_sigma (sense_offset.offset_mv, 50 samples) | budget 15 mV | 12.57 mV | tt (11.90 to 12.57) | met (stretch row) |
 | split_over_offset (goal) | at least 6 | 9.27 | least split over largest sigma | met |
-| write_margin (cell_write.write_fails, 200 samples) | 0 | 0 | tt, ff_hot, sf_cold, fs_hot in CI; ss_cold see below | met |
-| half_select (cell_write.halfselect_flips, 200 samples) | 0 | 0 | as above | met |
+| write_margin (cell_write.write_fails, 200 samples) | 0 | 0 | tt, ff_hot, sf_cold, fs_hot (ss_cold: 0 in 40 samples after the fix) | met there |
+| half_select (cell_write.halfselect_flips, 200 samples) | 0 | 0 | as above | met there |
 | read_energy (macro.read_energy_fj) | at most 400 fJ | 554.9 fJ | tt | missed (pending) |
 | powerdown_current (powerdown.pd_current_ua) | at most 2 uA | 0.472 uA | ff_hot | met |
 | powerdown_retention (powerdown.errors) | 0 | 0 | five corners | met |

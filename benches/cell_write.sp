@@ -1,5 +1,9 @@
 crossvt7 cell_write bench: one row written with phase 1 at 60% and 150% of T1 and phase 2 at 60% of T2
 .include $ROOT/spice/column.sp
+* for wrsel, the design's write enable and selects; signoff drops the ctrl subcircuit, which the deck
+* does not use. Its gates.sp repeats column.sp's: ngspice keeps the first of the identical copies and
+* warns "redefinition of .subckt inv, ignored".
+.include $ROOT/spice/ctrl.sp
 
 * The deck uses parts of rowdec, colleg and column and never those cells themselves, so signoff would
 * not bring in their files. They are included here, so this bench keeps their schematics even once
@@ -7,15 +11,17 @@ crossvt7 cell_write bench: one row written with phase 1 at 60% and 150% of T1 an
 .include $ROOT/spice/colleg.sp
 .include $ROOT/spice/rowdec.sp
 
-* One transient. wlgen first makes a write through a row of its own, which gives T1 and T2. The run
-* pauses when that word line is down, and three judged writes on row 0 follow, each judging all 16
-* cells of the row:
+* One transient. wlgen first makes a write through a row of its own, which gives T1, T2 and the delay
+* from acc to its word line. The run pauses when that word line is down, and three judged writes on
+* row 0 follow, each judging all 16 cells of the row:
 *   write 1, phase 1 at 1.5 T1: half-selected cells (halfselect_flips)
 *   write 2, phase 1 at 0.6 T1: selected cells (write_fails) and half-selected cells (halfselect_flips_short)
 *   write 3, phase 2 at 0.6 T2: selected cells (write_fails_short_t2)
 * Even bits write 0 in write 1 and odd bits 1, then every bit alternates, so each count sees both
 * data values. A verdict is the sign of Q - Qb toward the intended value 0.5 ns before the next
 * write, the least margin the same difference at the end of the phase that does the work.
+* Precharge, write enable and write selects come from ctrl's own gates on acc, placed so that each
+* judged word line rises as long after acc as wlgen's does in the macro.
 .param start=0.2n edge=0.2n calrise=4n calfall=6n judged=25n
 
 * The default charge tolerance (10 fC) let 0.2 ns steps run across the write assist's turn-on, where
@@ -32,10 +38,14 @@ crossvt7 cell_write bench: one row written with phase 1 at 60% and 150% of T1 an
 .nodeset v(xgen.endn)={vdd} v(xgen.isob)={vdd} v(xgen.p1end)=0 v(xgen.p2end)=0 v(xgen.p11)=0
 .nodeset v(xgen.p12)={vdd} v(xgen.p13)=0 v(xgen.p14)={vdd} v(xgen.p21)={vdd} v(xgen.p22)=0
 .nodeset v(xgen.p23)={vdd} v(xgen.p24)=0 v(xgen.p25)={vdd} v(xgen.p26)=0 v(xgen.p27)={vdd}
-.nodeset v(xgen.rbl)={vdd} v(xgen.rn)=0 v(xgen.rnr)=0 v(xgen.rpen)=0 v(xgen.rpl)={vdd} v(xgen.rwl)=0
+.nodeset v(xgen.rbl)={vdd} v(xgen.rn)=0 v(xgen.rnr)=0 v(xgen.rpl)={vdd} v(xgen.rwl)=0
 .nodeset v(xgen.rwlb)={vdd} v(xgen.rwlrb)={vdd} v(xgen.rwp)={vdd} v(xgen.saen)={vdd} v(xgen.trip)=0
 .nodeset v(xgen.wend)=0 v(xgen.wlenb)={vdd} v(xgen.wln1)=0 v(xgen.wln2)=0 v(xgen.wlp3)={vdd}
 .nodeset v(xgen.wlx)={vdd} v(xgen.wrb)=0
+.nodeset v(aclkbg)={vdd} v(aclk)=0 v(rdg)=0 v(wenxg)=0 v(aclkb)={vdd} v(aclkx)=0 v(rdx)=0
+.nodeset v(prebn)={vdd} v(preb)=0 v(xwrsel.wenx)=0 v(xwrsel.wenxb)={vdd} v(wen)=0
+.nodeset v(xwrsel.wselb0)={vdd} v(xwrsel.wselb1)={vdd} v(xwrsel.wselb2)={vdd} v(xwrsel.wselb3)={vdd}
+.nodeset v(wsel0)=0 v(wsel1)=0 v(wsel2)=0 v(wsel3)=0
 
 vvdd vdd 0 {vdd}
 
@@ -70,7 +80,14 @@ xpml vss wlrb vss vss sg13_lv_nmos w=3.6u l=0.13u
 
 * wlgen's write
 * wlgen drives a predecoder and a row of its own, as it drives rowdec in the macro, with nothing
-* between. aclk stays high after the write, so wlgen rests through the judged writes.
+* between. Its aclk comes from an acc of its own through ctrl's buffers, and stays high after the
+* write, so wlgen rests through the judged writes.
+xabg accg aclkbg vdd vdd 0 inv wn=0.3u wp=0.6u
+xaog aclkbg aclk vdd vdd 0 inv wn=0.3u wp=0.6u
+* aclkb's other loads in ctrl: the read enable and wrsel's enable NOR2 (wrb low in a write)
+* A whole wrsel in its place sent the operating point at tt into gmin stepping (nominal, 0.75 V).
+xrdg aclkbg vdd rdg vdd vdd 0 nor2 wn=0.3u wp=0.6u
+xwenxg aclkbg 0 wenxg vdd vdd 0 nor2 wn=0.6u wp=3.2u
 xgen aclk wr 0 genwlen genwp1 sae done vdd vdd 0 wlgen
 xwsae sae 0 cparasitic c=10f
 xpreg 0 0 0 0 genwlen genwp1 0 gpl0 gpl1 gpl2 gpl3 gph0 gph1 gph2 gph3 gwp1g vdd vdd 0 predecode
@@ -102,24 +119,35 @@ xc13 bl13 blb13 wl0 wlrb0 vdd 0 bitcell7t
 xc14 bl14 blb14 wl0 wlrb0 vdd 0 bitcell7t
 xc15 bl15 blb15 wl0 wlrb0 vdd 0 bitcell7t
 
-* leg periphery, select 0 on and the others off, read mux off; the read pairs rest at their
-* precharge level
-xp0 bl0 blb0 preb vdd wsel rdl0 rdlb0 wdl0 wdlb0 vdd vdd 0 legperiph
-xp1 bl1 blb1 preb vdd 0 rdl0 rdlb0 wdl0 wdlb0 vdd vdd 0 legperiph
-xp2 bl2 blb2 preb vdd 0 rdl0 rdlb0 wdl0 wdlb0 vdd vdd 0 legperiph
-xp3 bl3 blb3 preb vdd 0 rdl0 rdlb0 wdl0 wdlb0 vdd vdd 0 legperiph
-xp4 bl4 blb4 preb vdd wsel rdl1 rdlb1 wdl1 wdlb1 vdd vdd 0 legperiph
-xp5 bl5 blb5 preb vdd 0 rdl1 rdlb1 wdl1 wdlb1 vdd vdd 0 legperiph
-xp6 bl6 blb6 preb vdd 0 rdl1 rdlb1 wdl1 wdlb1 vdd vdd 0 legperiph
-xp7 bl7 blb7 preb vdd 0 rdl1 rdlb1 wdl1 wdlb1 vdd vdd 0 legperiph
-xp8 bl8 blb8 preb vdd wsel rdl2 rdlb2 wdl2 wdlb2 vdd vdd 0 legperiph
-xp9 bl9 blb9 preb vdd 0 rdl2 rdlb2 wdl2 wdlb2 vdd vdd 0 legperiph
-xp10 bl10 blb10 preb vdd 0 rdl2 rdlb2 wdl2 wdlb2 vdd vdd 0 legperiph
-xp11 bl11 blb11 preb vdd 0 rdl2 rdlb2 wdl2 wdlb2 vdd vdd 0 legperiph
-xp12 bl12 blb12 preb vdd wsel rdl3 rdlb3 wdl3 wdlb3 vdd vdd 0 legperiph
-xp13 bl13 blb13 preb vdd 0 rdl3 rdlb3 wdl3 wdlb3 vdd vdd 0 legperiph
-xp14 bl14 blb14 preb vdd 0 rdl3 rdlb3 wdl3 wdlb3 vdd vdd 0 legperiph
-xp15 bl15 blb15 preb vdd 0 rdl3 rdlb3 wdl3 wdlb3 vdd vdd 0 legperiph
+* ctrl's access clock, precharge and write selects on acc, with ctrl's sizes
+* A write: wrb low, select 0 (s0 high). aclk's buffer and the read enable are aclkb's other loads.
+xab acc aclkb vdd vdd 0 inv wn=0.3u wp=0.6u
+xao aclkb aclkx vdd vdd 0 inv wn=0.3u wp=0.6u
+xrd aclkb vdd rdx vdd vdd 0 nor2 wn=0.3u wp=0.6u
+xpr1 acc wen prebn vdd vdd 0 nor2 wn=0.3u wp=1.2u
+xpr2 prebn preb vdd vdd 0 inv wn=0.6u wp=1.2u
+xwpreb preb 0 cparasitic c=20f
+* the four sense amplifiers' read-pair precharge gates (2 x 0.15u each) on preb
+xsapre vdd preb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xwrsel aclkb 0 vdd 0 0 0 wen wsel0 wsel1 wsel2 wsel3 vdd vdd 0 wrsel
+
+* leg periphery, read mux off; the read pairs rest at their precharge level
+xp0 bl0 blb0 preb vdd wsel0 rdl0 rdlb0 wdl0 wdlb0 vdd vdd 0 legperiph
+xp1 bl1 blb1 preb vdd wsel1 rdl0 rdlb0 wdl0 wdlb0 vdd vdd 0 legperiph
+xp2 bl2 blb2 preb vdd wsel2 rdl0 rdlb0 wdl0 wdlb0 vdd vdd 0 legperiph
+xp3 bl3 blb3 preb vdd wsel3 rdl0 rdlb0 wdl0 wdlb0 vdd vdd 0 legperiph
+xp4 bl4 blb4 preb vdd wsel0 rdl1 rdlb1 wdl1 wdlb1 vdd vdd 0 legperiph
+xp5 bl5 blb5 preb vdd wsel1 rdl1 rdlb1 wdl1 wdlb1 vdd vdd 0 legperiph
+xp6 bl6 blb6 preb vdd wsel2 rdl1 rdlb1 wdl1 wdlb1 vdd vdd 0 legperiph
+xp7 bl7 blb7 preb vdd wsel3 rdl1 rdlb1 wdl1 wdlb1 vdd vdd 0 legperiph
+xp8 bl8 blb8 preb vdd wsel0 rdl2 rdlb2 wdl2 wdlb2 vdd vdd 0 legperiph
+xp9 bl9 blb9 preb vdd wsel1 rdl2 rdlb2 wdl2 wdlb2 vdd vdd 0 legperiph
+xp10 bl10 blb10 preb vdd wsel2 rdl2 rdlb2 wdl2 wdlb2 vdd vdd 0 legperiph
+xp11 bl11 blb11 preb vdd wsel3 rdl2 rdlb2 wdl2 wdlb2 vdd vdd 0 legperiph
+xp12 bl12 blb12 preb vdd wsel0 rdl3 rdlb3 wdl3 wdlb3 vdd vdd 0 legperiph
+xp13 bl13 blb13 preb vdd wsel1 rdl3 rdlb3 wdl3 wdlb3 vdd vdd 0 legperiph
+xp14 bl14 blb14 preb vdd wsel2 rdl3 rdlb3 wdl3 wdlb3 vdd vdd 0 legperiph
+xp15 bl15 blb15 preb vdd wsel3 rdl3 rdlb3 wdl3 wdlb3 vdd vdd 0 legperiph
 
 * the bitlines' wiring, which the block files leave to the layout: 14 fF, as on the drawn column's
 * extracted bitlines (about 7 fF in the array and 7 in the leg's periphery)
@@ -197,8 +225,9 @@ xwwdl3 wdl3 0 cparasitic c=21f
 xwwdlb3 wdlb3 0 cparasitic c=21f
 
 * bench sources, each through 500 ohm with 200 ps edges
-vaclk aclk_in 0 pwl(0 0 {start} 0 {start+edge} {vdd})
-raclk aclk_in aclk 500
+* accg: the access flop's output for wlgen's write
+vaccg accg_in 0 pwl(0 0 {start} 0 {start+edge} {vdd})
+raccg accg_in accg 500
 rwr vdd wr 500
 
 * While wlgen writes, row 0 gets a write with the precharge on and the drivers off, which gives the
@@ -211,11 +240,9 @@ rpl pl_in pl0 500
 vwp1 wp1_in 0 pwl(0 0 {start} 0 {start+edge} {vdd} {calrise} {vdd} {calrise+edge} 0 {judged} 0)
 rwp1 wp1_in wp1g 500
 
-* precharge off, write mux and driver on for each write
-vwrite write_in 0 pwl(0 0 {judged} 0)
-rpreb write_in preb 500
-rwsel write_in wsel 500
-rwen write_in wen 500
+* acc: the access flop's output for the judged writes
+vacc acc_in 0 pwl(0 0 {judged} 0)
+racc acc_in acc 500
 
 veven even_in 0 pwl(0 0 {judged} 0)
 vodd odd_in 0 pwl(0 {vdd} {judged} {vdd})
@@ -234,7 +261,8 @@ rd3 odd_in d3 500
 .ic v(xc13.q)=0 v(xc13.qb)={vdd} v(xc14.q)={vdd} v(xc14.qb)=0 v(xc15.q)=0 v(xc15.qb)={vdd}
 
 .control
-save v(vdd) v(wlg) v(wlrbg) v(gwp1g) v(gpl0) v(wl0) v(wlrb0) v(d0) v(d1) v(d2) v(d3)
+save v(vdd) v(accg) v(wlg) v(wlrbg) v(gwp1g) v(gpl0) v(wl0) v(wlrb0) v(d0) v(d1) v(d2) v(d3)
++ v(acc) v(preb) v(wen) v(wsel0) v(wsel1) v(wsel2) v(wsel3)
 + v(bl0) v(blb0) v(bl1) v(blb1) v(bl2) v(blb2) v(bl3) v(blb3) v(bl4) v(blb4) v(bl5) v(blb5)
 + v(bl6) v(blb6) v(bl7) v(blb7) v(bl8) v(blb8) v(bl9) v(blb9) v(bl10) v(blb10) v(bl11) v(blb11)
 + v(bl12) v(blb12) v(bl13) v(blb13) v(bl14) v(blb14) v(bl15) v(blb15)
@@ -256,6 +284,7 @@ stop when time > 7n when v(wlg) < 0.02
 tran 1n 400n
 let supply = v(vdd)[0]
 let half = supply / 2
+meas tran accrise when v(accg)=$&half rise=1
 meas tran wlrise when v(wlg)=$&half rise=1
 meas tran wlrbrise when v(wlrbg)=$&half rise=1
 meas tran wlfall when v(wlg)=$&half fall=1
@@ -270,6 +299,9 @@ if paused > judged - 2n
   quit 1
 end
 
+* Delay from acc to a word line through aclk, wlgen, a predecoder and a row driver, as in the macro
+let accdelay = wlrise - accrise
+
 * Delays from a source edge to the judged row, from its calibration write. The run pauses after
 * write 1 to take them again from its edges, for writes 2 and 3. Write 1 has the long phase 1, whose
 * tolerance covers the difference that the bitlines make.
@@ -277,10 +309,13 @@ let ondelay = calwlrise - start - edge/2
 let p1delay = calwlrbrise - calrise - edge/2
 let offdelay = calwlfall - calfall - edge/2
 
-* Judged writes. WL rises about 0.5 ns into a write, and precharge, write mux and driver follow WL
-* down 1.5 ns later, with the next write's data. Precharge then runs for 9 ns: 1.2 ns left a
-* half-selected bitline at 0.46 V at ss_cold, and with the drawn bitlines' 14 fF of wire 6 ns left
-* one at 0.714 V in 168 of 200 samples at ss_cold (clean-clone CI run of commit a0bc54e).
+* Judged writes. acc rises 0.2 ns into a write with the write's data, as the registers give both at
+* the clock edge, and WL rises accdelay after acc, so the design's precharge, write enable and
+* selects lead WL as in the macro. acc falls 1.5 ns after WL falls, and precharge starts once wen
+* has fallen, about 3.4 ns later at ss_cold. acc then stays low for 12 ns, where the macro leaves
+* more than 25. With 9 ns, a bitline was at 0.704 V when the next write began (nominal, ss_cold,
+* 0.75 V), and with the earlier 6 ns and a precharge that did not wait for wen, one was at 0.714 V in
+* 168 of 200 samples at ss_cold (clean-clone CI run of commit a0bc54e).
 compose phase1 values 1.5 0.6 1
 compose phase2 values 1 1 0.6
 set plpoints = ( 0 $&supply $&judged $&supply )
@@ -293,9 +328,16 @@ let starts = vector(3)
 let evenlevel = 0
 let index = 0
 while index < 3
-  let on0 = begin + 0.2n
+  let acc0 = begin + 0.2n
+  let acc1 = acc0 + edge
+  let wlat = acc0 + edge/2 + accdelay
+  let on0 = wlat - edge/2 - ondelay
   let on1 = on0 + edge
-  let wlat = on0 + edge/2 + ondelay
+  if on0 < acc0
+    let which = index + 1
+    echo the row's sources would start before acc in judged write $&which
+    quit 1
+  end
   let rbat = wlat + phase1[index]*t1
   let fallat = rbat + phase2[index]*t2
   let p1off = rbat - p1delay - edge/2
@@ -304,15 +346,19 @@ while index < 3
   let wloff1 = wloff + edge
   let done = fallat + 1.5n
   let done1 = done + edge
-  let evenlevel = supply - evenlevel
-  let oddlevel = supply - evenlevel
+  let lastlevel = evenlevel
+  if index > 0
+    let evenlevel = supply - evenlevel
+  end
   set plpoints = ( $plpoints $&on0 $&supply $&on1 0 $&wloff 0 $&wloff1 $&supply )
   set p1points = ( $p1points $&on0 0 $&on1 $&supply $&p1off $&supply $&p1off1 0 )
-  set accesspoints = ( $accesspoints $&on0 0 $&on1 $&supply $&done $&supply $&done1 0 )
-  set evenpoints = ( $evenpoints $&done $&oddlevel $&done1 $&evenlevel )
-  set oddpoints = ( $oddpoints $&done $&evenlevel $&done1 $&oddlevel )
+  set accesspoints = ( $accesspoints $&acc0 0 $&acc1 $&supply $&done $&supply $&done1 0 )
+  let lastodd = supply - lastlevel
+  let oddlevel = supply - evenlevel
+  set evenpoints = ( $evenpoints $&acc0 $&lastlevel $&acc1 $&evenlevel )
+  set oddpoints = ( $oddpoints $&acc0 $&lastodd $&acc1 $&oddlevel )
   let starts[index] = begin
-  let begin = done + 9n
+  let begin = done + 12n
   if index = 0
     set plpoints = ( $plpoints $&begin $&supply )
     set p1points = ( $p1points $&begin 0 )
@@ -321,7 +367,7 @@ while index < 3
     set oddpoints = ( $oddpoints $&begin $&oddlevel )
     alter @vpl[pwl] = [ $plpoints ]
     alter @vwp1[pwl] = [ $p1points ]
-    alter @vwrite[pwl] = [ $accesspoints ]
+    alter @vacc[pwl] = [ $accesspoints ]
     alter @veven[pwl] = [ $evenpoints ]
     alter @vodd[pwl] = [ $oddpoints ]
     let pause = done1 + 0.3n
@@ -343,15 +389,16 @@ let start2 = starts[1]
 let start3 = starts[2]
 alter @vpl[pwl] = [ $plpoints ]
 alter @vwp1[pwl] = [ $p1points ]
-alter @vwrite[pwl] = [ $accesspoints ]
+alter @vacc[pwl] = [ $accesspoints ]
 alter @veven[pwl] = [ $evenpoints ]
 alter @vodd[pwl] = [ $oddpoints ]
 delete all
 stop when time > $&finish
 resume
 
-wrdata cell_write_gen.txt v(wlg) v(wlrbg)
+wrdata cell_write_gen.txt v(accg) v(wlg) v(wlrbg)
 wrdata cell_write.txt v(wl0) v(wlrb0) v(d0) v(d1) v(d2) v(d3)
++ v(acc) v(preb) v(wen) v(wsel0) v(wsel1) v(wsel2) v(wsel3)
 + v(bl0) v(blb0) v(bl1) v(blb1) v(bl2) v(blb2) v(bl3) v(blb3) v(bl4) v(blb4) v(bl5) v(blb5)
 + v(bl6) v(blb6) v(bl7) v(blb7) v(bl8) v(blb8) v(bl9) v(blb9) v(bl10) v(blb10) v(bl11) v(blb11)
 + v(bl12) v(blb12) v(bl13) v(blb13) v(bl14) v(blb14) v(bl15) v(blb15)
@@ -359,7 +406,7 @@ wrdata cell_write.txt v(wl0) v(wlrb0) v(d0) v(d1) v(d2) v(d3)
 + v(xc5.q) v(xc5.qb) v(xc6.q) v(xc6.qb) v(xc7.q) v(xc7.qb) v(xc8.q) v(xc8.qb) v(xc9.q) v(xc9.qb)
 + v(xc10.q) v(xc10.qb) v(xc11.q) v(xc11.qb) v(xc12.q) v(xc12.qb) v(xc13.q) v(xc13.qb)
 + v(xc14.q) v(xc14.qb) v(xc15.q) v(xc15.qb)
-print t1 t2 start1 start2 start3 finish > cell_write_timing.txt
+print t1 t2 accdelay start1 start2 start3 finish > cell_write_timing.txt
 rusage all
 .endc
 .end

@@ -1,6 +1,7 @@
 * column_read: one bit read after a write of opposite data, with real word-line timing
 
 .include $ROOT/spice/gates.sp
+.include $ROOT/spice/ctrl.sp
 
 .param tw=10n tr=60n
 .csparam tr={tr} late={tr+20n}
@@ -9,9 +10,8 @@
 * one mismatch sample in ten, and the fallback transient one loses the cell states.
 .option klu
 
-* Step control as in the whole-macro decks. Without a step cap, the default charge tolerance let a
-* step cross the switching flops after the read edge, and an sf_cold sample stopped with a time step
-* too small 8.6 ns after the edge.
+* Tight charge tolerance. With the default, a step crossed the switching flops after the read edge,
+* and an sf_cold sample stopped with a time step too small 8.6 ns after the edge.
 .option chgtol=5e-16 vntol=1e-5
 
 vdd vdd 0 {vdd}
@@ -41,20 +41,23 @@ xrsti rstb rst vddp vdd vss inv wn=0.3u wp=0.6u
 xacc vddp ck rst acc vddp vdd vss dffr
 xab acc aclkb vddp vdd vss inv wn=0.3u wp=0.6u
 xao aclkb aclk vddp vdd vss inv wn=0.3u wp=0.6u
-xpr1 acc prebn vddp vdd vss inv wn=0.3u wp=0.6u
+xpr1 acc wen prebn vddp vdd vss nor2 wn=0.3u wp=1.2u
 xpr2 prebn preb vddp vdd vss inv wn=0.6u wp=1.2u
-xwen aclkb wrb wen vddp vdd vss nor2 wn=0.3u wp=1.2u
 xrd aclkb wr rd vddp vdd vss nor2 wn=0.3u wp=0.6u
 xrs vddp rd rselb vddp vdd vss nand2 wn=0.4u wp=0.4u
-xws vddp wen wselb vddp vdd vss nand2
-xwsi wselb wsel vddp vdd vss inv wn=0.3u wp=0.6u
+xwrsel aclkb wrb vddp vss vss vss wen wsel wsel1 wsel2 wsel3 vdd vddp vss wrsel
 
 * loads of the other three bits and the lines across the array
 xwpreb preb vss cparasitic c=35f
-xwwen wen vss cparasitic c=15f
 xwsae sae vss cparasitic c=13f
 xwrs rselb vss cparasitic c=6f
-xwws wsel vss cparasitic c=6f
+
+* gates of the other three bits on wen (their drivers' enable pairs and inverters) and on wsel
+* (their select-0 write muxes and select inverters)
+xweno vss wen vss vss sg13_lv_nmos w=37.8u l=0.13u
+xwenop vddp wen vddp vdd sg13_lv_pmos w=3.6u l=0.13u
+xwselo vss wsel vss vss sg13_lv_nmos w=12.45u l=0.13u
+xwselop vddp wsel vddp vdd sg13_lv_pmos w=0.9u l=0.13u
 
 * gates of the other fifteen columns on the two rows that fire (1.8 fF a cell on WL, 0.75 on WLRB)
 xwl0 wl0 vss cparasitic c=27f

@@ -245,6 +245,8 @@ def read_idle_state(path=None):
 def capture_idle_state(nodes_file, vdd, path=None):
     """Turn an ngspice wrnodev file of the idle operating point into idle_state.txt."""
     pattern = re.compile(r"^\.ic v\(([^)]+)\) = (\S+)$")
+    # the file keeps the schematic's names, which the split-supply energy deck needs
+    schematic = {drawn_name(net): net for net in macro_nets()}
     lines = [f"# idle operating point of the macro deck as a fraction of VDD (wrnodev at {vdd} V)"]
     for line in Path(nodes_file).read_text().splitlines():
         match = pattern.match(line.strip())
@@ -253,7 +255,7 @@ def capture_idle_state(nodes_file, vdd, path=None):
         node, value = match.group(1), float(match.group(2))
         if not node.startswith("xmac.") or CELL_NODE.match(node):
             continue
-        lines.append(f"{node} {value / vdd:.4f}")
+        lines.append(f"{schematic.get(node, node)} {value / vdd:.4f}")
     if len(lines) == 1:
         raise ValueError(f"{nodes_file}: no node voltage of the macro")
     Path(path or IDLE_STATE).write_text("\n".join(lines) + "\n")
@@ -309,12 +311,14 @@ def deck(schedule):
              "",
              "* Step control. The PSP devices have no Newton limiting, and ngspice retries a failed step from",
              "* the failed iterate, so one Newton step that runs off to NaN ends the run. A step that carries a",
-             "* chain of switching gates in one go does that. With the default charge tolerance of 10 fC, ten",
-             "* times what a minimum gate moves, steps of 0.3 to 1 ns crossed ctrl's latches and flops. Looser",
-             "* than 0.5 fC the whole-macro runs still stop: at 4 fC at clock edges in ctrl's flops, and at 2 fC",
-             "* at ss_cold in a read, 12 ns after the edge. A node tolerance of 10 uV saves the last Newton",
-             "* iteration on nodes that sit at 0 V.",
-             ".option chgtol=5e-16 vntol=1e-5",
+             "* chain of switching gates or a firing latch in one go does that. The step is therefore held to",
+             "* 0.2 ns (the last argument of tran). Without it, the runs at ss_cold stopped with a time step too",
+             "* small in a read as the sense amplifiers fired, after steps of 0.25 to 1.6 ns, at 0.75 and 0.7 V;",
+             "* with a 0.25 ns ceiling one still stopped there. Under the ceiling a charge tolerance of 2 fC",
+             "* runs through, and at ss_cold it took 84,003 Newton iterations against 119,811 with 0.5 fC and",
+             "* a 2 ns ceiling. A node tolerance of 10 uV saves the last Newton iteration on nodes that sit at",
+             "* 0 V.",
+             ".option chgtol=2e-15 vntol=1e-5",
              "",
              "vvdd vdd 0 {vdd}",
              "",
@@ -336,9 +340,12 @@ def deck(schedule):
         lines.append(f".ic v({cell_node(word, bit, 'q')})={high} v({cell_node(word, bit, 'qb')})={low}")
     saved = ["v(clk)", "v(iso)"] + [f"v(q{b})" for b in range(4)]
     saved += [f"v(xmac.wl{r})" for r in range(ROWS)] + ["i(vvdd)"]
+    saved += [f"v(xmac.wsel{s})" for s in range(4)] + [f"v(xmac.wlrb{r})" for r in range(ROWS)]
     if prefix == "powerdown":
         saved += ["v(xmac.vddp)"] + [f"i(v{pin.name})" for pin in stimulus(schedule)]
     cell_nodes = [f"v({cell_node(w, b, n)})" for w, b in cells for n in ("q", "qb")]
+    written = sorted({cycle["addr"] for cycle in schedule["cycles"] if cycle["kind"] == "write"})
+    written_nodes = [f"v({cell_node(w, b, n)})" for w in written for b in range(4) for n in ("q", "qb")]
     lines += ["", ".save " + " ".join(saved)]
     for start in range(0, len(cell_nodes), 8):
         lines.append(".save " + " ".join(cell_nodes[start:start + 8]))
@@ -346,10 +353,12 @@ def deck(schedule):
     lines += ["", ".control",
               "set wr_singlescale",
               "set wr_vecnames",
-              f"tran 0.1n {stop:.0f}n 0 2n",
+              f"tran 0.1n {stop:.0f}n 0 0.2n",
               "rusage everything",
-              f"wrdata {prefix}_wave.txt " + " ".join(saved),
-              "let last = length(time) - 1"]
+              f"wrdata {prefix}_wave.txt " + " ".join(saved)]
+    for part, start in enumerate(range(0, len(written_nodes), 16)):
+        lines.append(f"wrdata {prefix}_cellwave{part}.txt " + " ".join(written_nodes[start:start + 16]))
+    lines += ["let last = length(time) - 1"]
     for start in range(0, len(cell_nodes), 8):
         chunk = " ".join(f"{n}[last]" for n in cell_nodes[start:start + 8])
         lines.append(f"print {chunk} >> {prefix}_cells.txt")

@@ -32,6 +32,8 @@ Buses are written out bit by bit with the bit number appended (``wl0`` to ``wl15
    * - ctrl
      - clk cs we a0..a5 d0..d3 iso done so0..so3 aclk wr preb rselb0..rselb3 wsel0..wsel3 wen
        ar2..ar5 dr0..dr3 q0..q3 vdd vddp vss
+   * - wrsel (in ctrl)
+     - aclkb wrb s0..s3 wen wsel0..wsel3 vdd vddp vss
    * - header
      - psw_weak_n psw_n vddp vdd vss
 
@@ -48,11 +50,13 @@ Signals
    * - wr
      - registered WE, valid while aclk is high
    * - preb
-     - precharge of bitlines, data lines and replica on while low (low whenever aclk is low)
+     - precharge of bitlines, data lines and replica on while low (low whenever aclk and wen are
+       both low, so that it starts only once a write's driver is off)
    * - rselb[s], wsel[s]
      - read mux (active low) and write mux (active high) of column select s, only while aclk is high
    * - wen
-     - write driver on, aclk and wr
+     - write driver on, aclk and wr, decoded in wrsel from aclkb; it and the selected wsel are up
+       at least 0.5 ns before the word line
    * - rdl, rdlb
      - read pair of a bit: the PMOS read mux joins the selected BL and BLB to it and to the sense
        amplifier

@@ -539,3 +539,67 @@ the bench gave its precharge 6 ns between writes. It now gives 9 ns, which 40 sa
 passed with every write row at 0. The macro itself leaves the rest of a 50 ns cycle for precharge.
 The nominal cell_write runs at tt, ss_cold and sf_cold that we ran before that CI run passed the
 check, so the shortfall showed only under mismatch.
+
+The write select came up after the word line
+--------------------------------------------
+
+A write through the drawn column at ss_cold left the cell unchanged. We cut a seven-cycle deck from
+the macro bench's generator (from the idle state: writes of words 0 and 17, a read, a write of word
+0, two reads; extracted column) and ran it at each corner. The deck is not kept in the project. WEN
+was one NOR2 with 1.2 um stacked PMOS driving the four write drivers' enables and the four select
+NAND2s, and each WSEL a 0.6 um PMOS. At ss_cold WSEL0 reached 90% of VDD 20.3 ns after the edge and
+WL its 50% at 8.3 ns, so the select trailed the word line by 11.9 ns and the write pair reached the
+bitline only as WL closed. Select 1, on the schematic legs, wrote its word of 0 at 1.25 T1, in phase 2.
+
+The enable and selects are now the block ``wrsel`` inside ctrl. A NOR2 of aclkb and wrb (3.2 um
+stacked PMOS) feeds the four select NAND2s and a two-stage buffer for WEN, and each WSEL has a
+4.8 um PMOS. A first cut with 2.4 um gave a lead of 2.20 ns at ss_cold but only 0.26 ns at tt on
+select 0 against 1.21 ns on select 1. The drawn select line sat at 0.70 V for 0.5 ns while the write
+pair and the bitline fell under the mux: the mux channels and the extracted wire's coupling to BL,
+BLB, WDL and WDLB (5.3 fF a column) drew about 40 fC near the top of its rise, and the 2.4 um PMOS
+was then in its linear region. With the final sizes the short deck gives a least lead of 1.21 ns at
+tt, 2.77 at ss_cold and 0.57 at ff_hot, and every write of 0 flips in phase 1, at 0.24, 0.33 and
+0.15 T1. A write of 1 still finishes in phase 2 (1.08 to 1.10 T1), as the write assist intends.
+
+At the end of a write, WEN fell 2.1 ns after acc at ss_cold, and precharge, which followed acc
+after two gates, fought the write driver through the open mux. Precharge now waits for WEN to
+fall (its first gate is a NOR2 of acc and wen). cell_write then found a bitline at 0.704 V when its
+next write began 9 ns later, so its writes are now 12 ns apart. The macro leaves more than 25 ns.
+
+cell_write now takes its precharge, WEN and WSEL from copies of ctrl's gates and ``wrsel`` on a bench
+acc, with each judged word line placed as long after acc as wlgen's in the macro. Its four rows stay
+at 0 nominally at all five corners at 0.75 V, with a WSEL lead of 1.19 ns (ff_hot) to 3.46 ns
+(ss_cold). The macro bench prints the least lead across its writes (wsel_lead_ns, the row
+write_select_lead) and the latest flip of a write of 0 against T1 (write0_flip_t1).
+
+The macro run at ss_cold stopped as the sense amplifiers fired
+-----------------------------------------------------------------
+
+This continues "The macro run stopped at ss_cold" above. We first held the latch's tail at VDDP
+between reads with a 0.15 um PMOS on sae, since the tail had floated there. The macro at ss_cold
+then stopped at 1,174.5 ns at 0.75 V and at 3,332.1 ns at 0.7 V, again in reads and as SAE rose
+(``signoff sim`` of the macro bench, before precharge waited for WEN). With the present ctrl, the
+deck as it was (0.5 fC, a 2 ns ceiling) ran through at 0.75 V with errors 0 and stopped at
+1,132.3 ns at 0.7 V. A copy with a 0.25 ns ceiling stopped at 2,774.7 ns at 0.75 V, 14.7 ns into a
+read, after three steps at the ceiling.
+
+A copy of that run which saved the sense amplifiers' nodes stopped at the same instant and shows
+what happens. SAE rises slowly at ss_cold, from 0.04 to 0.67 V in the last 1.4 ns. While it
+passes between the tail PMOS's threshold and the tail NMOS's, neither holds the tail. The tail is
+pumped to 0.83 V through both gates' overlap, and the latch nodes go to 0.76 V. Inside the set and
+reset NOR3s, whose stacked PMOS are all off between reads, the internal node reaches 0.92 V, 170 mV
+above VDD. Then the tail NMOS turns on and the latch fires inside one 0.25 ns step. The PSP devices
+get no Newton limiting, and ngspice retries a failed step from the failed iterate, so the run ends.
+
+The whole-macro decks now hold the step to 0.2 ns and take a charge tolerance of 2 fC. The macro
+ran to its end at all five corners with errors 0, and at tt at 0.7 V as well (nominal ``signoff
+sim`` runs of a copy of the macro deck that differs from the committed one only in its comments).
+At ss_cold at 0.75 V it took 84,003 Newton iterations,
+against 119,811 for the old step control at the same corner. The access time there is 20.60 ns.
+Powerdown at ss_cold also ran through. The next step is in the circuit, with the redrawn sense
+amplifier: a sharper SAE edge and a tail that is released only once the tail NMOS conducts.
+
+At ss_cold and 0.7 V, outside the specification, the run now goes through, but every read is
+counted wrong (402 errors, no cell wrong at the end). The reads are right but late: the word line
+rises 13.4 ns after the edge against 8.9 ns at 0.75 V, and Q settles about 31 ns after the edge,
+after the bench's strobe at 25 ns. At 20 MHz the data would still be valid before the next edge.

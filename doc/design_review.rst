@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reading the specification and the plan. Nothing was
 simulated in that review. Each finding below names its failing case, the fix that is in the design,
 and the bench or run that covers it. The status says whether that bench has shown the fix at the
-corners where it runs. A second reading of the plan added the cases C1 and C2, and a review of the first landing added
-R14 to R17.
+corners where it runs. A second reading of the plan added the cases C1 and C2, a review of the first landing added
+R14 to R17, and a review of the drawn column R18 to R22.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +121,7 @@ R14 to R17.
      - Open: on the schematic the macro at five corners and 0.7 V and powerdown at five corners ran
        through with errors 0 (the clean-clone CI run of commit b6ff857). With the extracted column
        (the clean-clone CI run of commit a0bc54e) all ran through except the macro at ss_cold, which
-       stops at 2,873.8 ns in a read (pending, pattern; design notes)
+       stopped at 2,873.8 ns in a read; R20 has the step ceiling that now carries it through
    * - R16
      - high
      - CI took 115 of its 120 minutes. One transient per cell_write run, no process renicing, the
@@ -138,6 +138,51 @@ R14 to R17.
        after
      - Met: the four cell_write rows give 0 in 200 samples at each of the five corners on the design's
        write path (the clean-clone CI run of commit b6ff857)
+   * - R18
+     - high
+     - The drawn column cannot be tiled: it is 59.6 um wide against the bit's four cell pitches
+       (20.6 um), its bitlines turn into a Metal3 channel and carry 14.4 fF of wiring each, and the
+       sense amplifier is one row of 61 slots. Fix: the column redrawn to the array's pitch, as the
+       architecture's floorplan of the drawn column gives it.
+     - the drawn width, the extracted line capacitances and read_energy_fj at tt
+     - Open: the column is not redrawn yet (pending, read_energy)
+   * - R19
+     - high
+     - The extracted sense amplifier has a built-in offset (set and reset couple unequally into the
+       latch nodes), and the crossings were run on the schematic column. Fix: the amplifier drawn
+       mirror-symmetric and the crossings rerun on the extracted column.
+     - sense_offset's nominal offset on the extracted column; make crossings, named in
+       doc/crossings.rst
+     - Open: comes with the redrawn column
+   * - R20
+     - high
+     - The whole-macro run at ss_cold stopped with a time step too small as the sense amplifiers
+       fired in a read. The latch's tail is now held at VDDP between reads by a small PMOS, and the
+       whole-macro decks hold the time step to 0.2 ns with a charge tolerance of 2 fC.
+     - macro at five corners and at 0.7 V (tt and ss_cold), powerdown at five corners
+     - Met with the step ceiling: the macro runs to its end with errors 0 at five corners and at tt
+       at 0.7 V, and access_ns is 20.60 ns at ss_cold (nominal runs of this design before CI). At
+       ss_cold at 0.7 V, outside the specification, it runs to its end with every read late (design
+       notes). Without the ceiling the latch still fires inside one step, so the circuit fix stays
+       open for the redrawn amplifier
+   * - R21
+     - high
+     - CI leaves no room: the clean-clone runs took up to 4,438 s against one hour, a whole-macro run
+       38 to 45 CPU-minutes, cell_write 12.4 s a run and column_read 14.3 s. Fix: the benches cut to
+       the architecture's CPU table.
+     - doc/cpu.rst from the clean-clone run
+     - Open (pending, ci_cost)
+   * - R22
+     - high
+     - The write select came up at the end of phase 1, and at ss_cold a write through the drawn
+       column left the cell unchanged. WEN and the selects are now decoded in ctrl's ``wrsel`` block
+       with drivers sized for their loads, precharge waits for WEN to fall, and cell_write takes
+       its precharge, WEN and WSEL from copies of ctrl's gates and ``wrsel``.
+     - macro: wsel_lead_ns (row write_select_lead, at least 0.5 ns) and write0_flip_t1 at every
+       corner; cell_write's rows on the design's select path
+     - Met: the least lead is 0.56 ns at ff_hot and 1.20 to 2.74 ns at the other corners, the
+       latest write of 0 flips at 0.15 to 0.38 T1, and cell_write's four rows are 0 at five corners
+       nominally and in 40 samples at ss_cold and sf_cold (runs of this design before CI)
    * - C1
      - high
      - CS could only act by gating the access clock, and a plain CLK and CS gate starts an access

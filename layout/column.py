@@ -443,14 +443,16 @@ SA_SLOTS = (
     + cmos(0.9, 0.15, ["vddp", None, None, "set"], ["set", "vss", "set", "vss"], ["saeb", "b", "abar"])
     + cmos(0.3, 0.15, ["vddp", "abar"], ["vss", "abar"], ["a"])
     # isolation, read-pair precharge and the latch PMOS over the tail and the latch NMOS, in
-    # common centroid (B A A B) between dummy gates; a and b each cross once
+    # common centroid (B A A B) between dummy gates; a and b each cross once; the tail's precharge
+    # PMOS last
     + [(n("a"), n("tail")), (("g", "sae", 0.4, 0.13), ("g", "sae", 0.3, 0.13)), (n("rdl"), n("vss")),
        (("g", "preb", 0.15, 0.13), ("g", "sae", 0.3, 0.13)), (n("vddp"), n("tail")),
        (("g", "preb", 0.15, 0.13), None), (n("rdlb"), None), (("g", "sae", 0.4, 0.13), "dummy"),
        (n("b"), n("b")), (("g", "a", 0.3, 0.13), ("g", "a", LATCH_W, LATCH_L)), (n("vddp"), n("tail")),
        (("g", "b", 0.3, 0.13), ("g", "b", LATCH_W, LATCH_L)), (n("a"), n("a")),
        (None, ("g", "b", LATCH_W, LATCH_L)), (None, n("tail")), (None, ("g", "a", LATCH_W, LATCH_L)),
-       (None, n("b")), (None, "dummy"), (None, None)]
+       (None, n("b")), (None, "dummy"), (None, None),
+       (n("tail"), None), (("g", "sae", 0.15, 0.13), None), (n("vddp"), None), (None, None)]
     + cmos(0.3, 0.15, ["vddp", "bbar"], ["vss", "bbar"], ["b"])
     + cmos(0.9, 0.15, ["vddp", None, None, "rst"], ["rst", "vss", "rst", "vss"], ["saeb", "a", "bbar"])
     + cmos(0.6, 0.15, ["vddp", None, None, "out"], ["out", "vss", "out", "vss"], ["rst", "iso", "outb"])

@@ -131,6 +131,73 @@ def judge(schedule, waves, cells, vdd):
     }
 
 
+def first_crossing(time, values, level, start, stop, direction):
+    """Time of the first crossing of level in the given direction within (start, stop], or None."""
+    at, sense = crossings(time, values, level)
+    inside = (at > start) & (at <= stop) & (sense == direction)
+    return float(at[inside][0]) if np.any(inside) else None
+
+
+def write_timing(schedule, waves, cell_waves, vdd):
+    """Least lead of the selected WSEL (90%) over the word line (50%) across the writes, and the
+    latest flip of a write of 0 as a fraction of its T1 (WL to WLRB, both at 50%)."""
+    time = waves["time"]
+    edges = clock_edges(waves, schedule, vdd)
+    cycles = schedule["cycles"]
+    leads, flips = [], []
+    for index, cycle in enumerate(cycles):
+        if cycle["kind"] != "write":
+            continue
+        start = edges[index]
+        stop = edges[index + 1] if index + 1 < len(edges) else start + schedule["period"]
+        row, select = cycle["addr"] >> 2, cycle["addr"] & 3
+        word_line = first_crossing(time, waves[f"v(xmac.wl{row})"], vdd / 2, start, stop, 1)
+        if word_line is None:
+            continue  # a missing word-line pulse is counted by judge
+        wsel = waves[f"v(xmac.wsel{select})"]
+        if value_at(time, wsel, start) >= 0.9 * vdd:
+            up = start
+        else:
+            up = first_crossing(time, wsel, 0.9 * vdd, start, stop, 1)
+        # a select that never comes up in the cycle leads by less than the whole cycle
+        leads.append(word_line - (stop if up is None else up))
+
+        phase2 = first_crossing(time, waves[f"v(xmac.wlrb{row})"], vdd / 2, word_line, stop, 1)
+        if phase2 is None:
+            raise WaveError(f"no WLRB rise in the write at {start:.4g} s")
+        t1 = phase2 - word_line
+        for bit in range(BITS):
+            if (cycle["data"] >> bit) & 1:
+                continue
+            q, qb = (name.lower() for name in schedule["cells"][cycle["addr"] * BITS + bit])
+            for node in (q, qb):
+                if f"v({node})" not in cell_waves:
+                    raise WaveError(f"no wave of {node}, written at {start:.4g} s")
+            difference = cell_waves[f"v({q})"] - cell_waves[f"v({qb})"]
+            flip = first_crossing(cell_waves["time"], difference, 0.0, word_line, stop, -1)
+            if flip is not None:
+                flips.append((flip - word_line) / t1)
+    if not leads:
+        raise WaveError("no write with a word-line pulse")
+    return {"wsel_lead_ns": min(leads) * 1e9,
+            "write0_flip_t1": max(flips) if flips else None,
+            "writes0_timed": len(flips)}
+
+
+def load_cell_waves(run, prefix):
+    """Waves of the written cells, from the run's PREFIX_cellwaveN.txt files, by name."""
+    waves = {}
+    paths = sorted(run.glob(f"{prefix}_cellwave*.txt"))
+    if not paths:
+        raise WaveError(f"{run}: no {prefix}_cellwave file")
+    for path in paths:
+        part = load_wrdata(path)
+        if "time" in waves and not np.array_equal(part["time"], waves["time"]):
+            raise WaveError(f"{path}: time points differ from the other cell waves")
+        waves.update({name.lower(): values for name, values in part.items()})
+    return waves
+
+
 def report(result, out=sys.stdout):
     print(f"errors = {result['errors']}", file=out)
     for name, count in result["counts"].items():
@@ -151,6 +218,11 @@ def main(argv):
     waves = load_wrdata(run / f"{prefix}_wave.txt")
     cells = load_cells(run / f"{prefix}_cells.txt")
     report(judge(schedule, waves, cells, vdd))
+    timing = write_timing(schedule, waves, load_cell_waves(run, prefix), vdd)
+    print(f"wsel_lead_ns = {timing['wsel_lead_ns']:.4f}")
+    print(f"writes0_timed = {timing['writes0_timed']}")
+    if timing["write0_flip_t1"] is not None:
+        print(f"write0_flip_t1 = {timing['write0_flip_t1']:.4f}")
     return 0
 
 

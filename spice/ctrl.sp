@@ -74,12 +74,13 @@ xab acc aclkb vddp vdd vss inv wn=0.3u wp=0.6u
 xao aclkb aclk vddp vdd vss inv wn=0.3u wp=0.6u
 
 * precharge: about 60 PMOS gates and the array-wide wire
-xpr1 acc prebn vddp vdd vss inv wn=0.3u wp=0.6u
+* After a write, precharge waits for wen to fall. At ss_cold wen is still up 2 ns after acc, and the
+* precharge then fought the write driver through the open mux.
+xpr1 acc wen prebn vddp vdd vss nor2 wn=0.3u wp=1.2u
 xpr2 prebn preb vddp vdd vss inv wn=0.6u wp=1.2u
 xwpreb preb vss cparasitic c=20f
 
-* read and write enables
-xwen aclkb wrb wen vddp vdd vss nor2 wn=0.3u wp=1.2u
+* read enable
 xrd aclkb wr rd vddp vdd vss nor2 wn=0.3u wp=0.6u
 
 * column select decode from A[1:0]
@@ -93,22 +94,11 @@ xr0 s0 rd rselb0 vddp vdd vss nand2 wn=0.4u wp=0.4u
 xr1 s1 rd rselb1 vddp vdd vss nand2 wn=0.4u wp=0.4u
 xr2 s2 rd rselb2 vddp vdd vss nand2 wn=0.4u wp=0.4u
 xr3 s3 rd rselb3 vddp vdd vss nand2 wn=0.4u wp=0.4u
-xw0 s0 wen wselb0 vddp vdd vss nand2
-xw1 s1 wen wselb1 vddp vdd vss nand2
-xw2 s2 wen wselb2 vddp vdd vss nand2
-xw3 s3 wen wselb3 vddp vdd vss nand2
-xwi0 wselb0 wsel0 vddp vdd vss inv wn=0.3u wp=0.6u
-xwi1 wselb1 wsel1 vddp vdd vss inv wn=0.3u wp=0.6u
-xwi2 wselb2 wsel2 vddp vdd vss inv wn=0.3u wp=0.6u
-xwi3 wselb3 wsel3 vddp vdd vss inv wn=0.3u wp=0.6u
+xwrsel aclkb wrb s0 s1 s2 s3 wen wsel0 wsel1 wsel2 wsel3 vdd vddp vss wrsel
 xwrs0 rselb0 vss cparasitic c=6f
 xwrs1 rselb1 vss cparasitic c=6f
 xwrs2 rselb2 vss cparasitic c=6f
 xwrs3 rselb3 vss cparasitic c=6f
-xwws0 wsel0 vss cparasitic c=6f
-xwws1 wsel1 vss cparasitic c=6f
-xwws2 wsel2 vss cparasitic c=6f
-xwws3 wsel3 vss cparasitic c=6f
 
 * Q stage on VDD: low while iso is high, whatever VDDP does
 xq0a so0 q0n vdd vdd vss inv
@@ -119,4 +109,37 @@ xq0b q0n iso q0 vdd vdd vss nor2 wn=0.3u wp=0.6u
 xq1b q1n iso q1 vdd vdd vss nor2 wn=0.3u wp=0.6u
 xq2b q2n iso q2 vdd vdd vss nor2 wn=0.3u wp=0.6u
 xq3b q3n iso q3 vdd vdd vss nor2 wn=0.3u wp=0.6u
+.ends
+
+* Write enable and selects, decoded from the registered WE and address as the access clock starts
+* We keep them in a block of their own, so that cell_write drives its row through this same path.
+.subckt wrsel aclkb wrb s0 s1 s2 s3 wen wsel0 wsel1 wsel2 wsel3 vdd vddp vss
+
+* write enable
+* wenx drives the four select NAND2s and the wen buffer (7.6 um of gate), and its rise starts the
+* select, so the NOR2's stacked PMOS is 3.2u. wen carries the four write drivers' enables (55 um of
+* gate) and the wire across the array, so the buffer steps up about five times a stage. The old
+* single NOR2 with 1.2u PMOS took 15 ns to raise wen at ss_cold, after WL had fallen.
+xwenx aclkb wrb wenx vddp vdd vss nor2 wn=0.6u wp=3.2u
+xwenb wenx wenxb vddp vdd vss inv wn=0.4u wp=1.6u
+xwen wenxb wen vddp vdd vss inv wn=2u wp=4u
+xwwen wen vss cparasitic c=8f
+
+* column selects
+* A wsel line drives the write-mux gates of four columns (17.8 um) and its wire, about 30 fF. Near the
+* top of its rise the mux channels and the drawn wire's coupling to the falling write pair and
+* bitline draw about 40 fC. With a 2.4u PMOS the line sat at 0.70 V for 0.5 ns at tt and reached 90%
+* only 0.26 ns before WL, so the PMOS is 4.8u.
+xw0 s0 wenx wselb0 vddp vdd vss nand2 wn=1.2u wp=0.4u
+xw1 s1 wenx wselb1 vddp vdd vss nand2 wn=1.2u wp=0.4u
+xw2 s2 wenx wselb2 vddp vdd vss nand2 wn=1.2u wp=0.4u
+xw3 s3 wenx wselb3 vddp vdd vss nand2 wn=1.2u wp=0.4u
+xwi0 wselb0 wsel0 vddp vdd vss inv wn=0.6u wp=4.8u
+xwi1 wselb1 wsel1 vddp vdd vss inv wn=0.6u wp=4.8u
+xwi2 wselb2 wsel2 vddp vdd vss inv wn=0.6u wp=4.8u
+xwi3 wselb3 wsel3 vddp vdd vss inv wn=0.6u wp=4.8u
+xwws0 wsel0 vss cparasitic c=6f
+xwws1 wsel1 vss cparasitic c=6f
+xwws2 wsel2 vss cparasitic c=6f
+xwws3 wsel3 vss cparasitic c=6f
 .ends

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.macro import judge, load_cells
+from measure.macro import judge, load_cell_waves, load_cells, write_timing
 from measure.waves import WaveError, crossings, integrate, load_wrdata
 
 VDD = 0.8
@@ -207,7 +207,7 @@ def test_decks_run_on_their_own_step_control():
     for schedule in (generator.build_schedule(), generator.build_powerdown_schedule()):
         deck = generator.deck(schedule)
         assert "pwl" in deck and "vmarks" not in deck and "noopiter" not in deck
-        assert ".option chgtol=5e-16" in deck
+        assert ".option chgtol=2e-15" in deck and " 0 0.2n" in deck
         nodesets = [line for line in deck.splitlines() if line.startswith(".nodeset")]
         assert len(nodesets) == len(generator.read_idle_state())
 
@@ -243,3 +243,93 @@ def test_macro_schedule_keeps_the_pattern_and_one_power_down():
             for i in order] == [["iso"], ["switches_off"], ["weak_on"], ["main_on"]]
     after_wake = cycles[-2]
     assert after_wake["kind"] == "read" and after_wake["expect"] == 0b1111
+
+
+def write_schedule(writes):
+    """Writes (edge, address, data) with every cell named c<word>_<bit>."""
+    cycles = [{"kind": "write", "addr": addr, "data": data, "edge": edge} for edge, addr, data in writes]
+    cells = [[f"c{word}_{bit}.q", f"c{word}_{bit}.qb"] for word in range(64) for bit in range(4)]
+    return {"period": PERIOD, "strobe": 25e-9, "cycles": cycles, "cells": cells}
+
+
+def write_waves(sched, wsel_up, flip_after=1.0e-9):
+    """Each write: WL up 2 ns after its edge and WLRB 4 ns after it (T1 = 2 ns), the select up
+    wsel_up[i] after the edge (None: never), and every cell flipped flip_after the word line."""
+    stop = sched["cycles"][-1]["edge"] + PERIOD
+    time = np.arange(0, stop + STEP, STEP)
+    clock, word_lines, wlrb, selects = [], {}, {}, {}
+    cells = {}
+    for index, cycle in enumerate(sched["cycles"]):
+        edge = cycle["edge"]
+        row, select = cycle["addr"] >> 2, cycle["addr"] & 3
+        clock += [(edge - 0.1e-9, VDD), (edge + 25e-9, 0.0)]
+        word_lines.setdefault(row, []).extend([(edge + 2e-9, VDD), (edge + 8e-9, 0.0)])
+        wlrb.setdefault(row, []).extend([(edge + 2e-9, 0.0), (edge + 4e-9, VDD)])
+        if wsel_up[index] is not None:
+            selects.setdefault(select, []).extend([(edge + wsel_up[index], VDD), (edge + 9e-9, 0.0)])
+        for bit in range(4):
+            value = (cycle["data"] >> bit) & 1
+            flip = edge + 2.1e-9 + flip_after
+            q, qb = (VDD, 0.0) if value else (0.0, VDD)
+            cells[f"v(c{cycle['addr']}_{bit}.q)"] = ramp_wave(time, [(flip, q)], initial=VDD - q)
+            cells[f"v(c{cycle['addr']}_{bit}.qb)"] = ramp_wave(time, [(flip, qb)], initial=VDD - qb)
+    waves = {"time": time, "v(clk)": ramp_wave(time, clock)}
+    for row in range(16):
+        waves[f"v(xmac.wl{row})"] = ramp_wave(time, word_lines.get(row, []))
+        waves[f"v(xmac.wlrb{row})"] = ramp_wave(time, wlrb.get(row, []), initial=VDD)
+    for select in range(4):
+        waves[f"v(xmac.wsel{select})"] = ramp_wave(time, selects.get(select, []))
+    cells["time"] = time
+    return waves, cells
+
+
+def test_write_select_lead_and_flip_known_answer():
+    sched = write_schedule([(10e-9, 5, 0b1010)])
+    waves, cells = write_waves(sched, [1.0e-9])
+    timing = write_timing(sched, waves, cells, VDD)
+    # WL at 50% 2.1 ns after the edge, the select at 90% 1.18 ns after it
+    assert timing["wsel_lead_ns"] == pytest.approx(0.92, abs=0.01)
+    # two writes of 0, each crossing 1.1 ns after WL at 50%, with T1 of 2 ns
+    assert timing["writes0_timed"] == 2
+    assert timing["write0_flip_t1"] == pytest.approx(0.55, abs=0.01)
+
+
+@pytest.mark.parametrize("leads", [(1.5e-9, 0.5e-9), (0.5e-9, 1.5e-9)])
+def test_least_select_lead_in_either_order(leads):
+    sched = write_schedule([(10e-9, 5, 0b0011), (60e-9, 6, 0b1100)])
+    waves, cells = write_waves(sched, list(leads))
+    assert write_timing(sched, waves, cells, VDD)["wsel_lead_ns"] == pytest.approx(0.42, abs=0.01)
+
+
+def test_select_never_up_leads_by_less_than_the_cycle():
+    sched = write_schedule([(10e-9, 5, 0b1111), (60e-9, 6, 0b1111)])
+    waves, cells = write_waves(sched, [1.0e-9, None])
+    assert write_timing(sched, waves, cells, VDD)["wsel_lead_ns"] < -40
+
+
+def test_write_timing_fails_on_missing_waves():
+    sched = write_schedule([(10e-9, 5, 0b1010)])
+    waves, cells = write_waves(sched, [1.0e-9])
+    del cells["v(c5_0.qb)"]
+    with pytest.raises(WaveError):
+        write_timing(sched, waves, cells, VDD)
+    waves, cells = write_waves(sched, [1.0e-9])
+    waves["v(xmac.wlrb1)"] = np.zeros_like(waves["time"])
+    with pytest.raises(WaveError):
+        write_timing(sched, waves, cells, VDD)
+    waves, cells = write_waves(sched, [1.0e-9])
+    waves["v(xmac.wl1)"] = np.zeros_like(waves["time"])
+    with pytest.raises(WaveError):
+        write_timing(sched, waves, cells, VDD)
+
+
+def test_cell_waves_read_from_every_part(tmp_path):
+    (tmp_path / "macro_cellwave0.txt").write_text(" time v(A.q)\n 0 0\n 1e-9 0.8\n")
+    (tmp_path / "macro_cellwave1.txt").write_text(" time v(a.qb)\n 0 0.8\n 1e-9 0\n")
+    waves = load_cell_waves(tmp_path, "macro")
+    assert list(waves["v(a.q)"]) == [0.0, 0.8] and list(waves["v(a.qb)"]) == [0.8, 0.0]
+    (tmp_path / "macro_cellwave1.txt").write_text(" time v(a.qb)\n 0 0.8\n 2e-9 0\n")
+    with pytest.raises(WaveError):
+        load_cell_waves(tmp_path, "macro")
+    with pytest.raises(WaveError):
+        load_cell_waves(tmp_path, "powerdown")

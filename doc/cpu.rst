@@ -4,15 +4,11 @@ CPU cost
 Every bench runs single-threaded (signoff sets ``num_threads=1``), and signoff spreads the runs of
 a configuration over the machine's 8 hardware threads, with the whole-macro runs started first. The
 figures below are ngspice's own counts ("Total analysis time", transient iterations and time points)
-from the logs of the clean-clone ``.ci/run`` of commit a0bc54e, the first with the extracted column
-in the macro's benches, tabled by ``python3 -m measure.cpu build/signoff/crossvt7`` (the table is
-generated, the text around it is not). That run took 4,438 s of wall time, against the
-architecture's 60 minutes, with no other simulation on the machine. Its macro run at ss_cold stopped
-at 2,873.8 ns of 3,862 (design notes), so that row's count covers three quarters of a run, and 168
-of its 200 cell_write runs at ss_cold were refused by the bench's precharge check, which the next
-commit fixed; their counts are in the table all the same. The drawn column's configuration
-(signoff/column.toml: DRC, LVS, extraction, three short bench runs and three planted faults) took
-about a minute of wall time before it and is not in the table.
+from the logs of the clean-clone ``.ci/run`` of commit 575186f, tabled by ``python3 -m measure.cpu
+build/signoff/crossvt7`` (the table is generated, the text around it is not). That run took 3,711 s
+of wall time, against the architecture's 60 minutes, with no other simulation on the machine. The
+drawn column's configuration (signoff/column.toml: DRC, LVS, extraction, three short bench runs and
+three planted faults) took about a minute of wall time before it and is not in the table.
 
 .. list-table::
    :header-rows: 1
@@ -25,28 +21,28 @@ about a minute of wall time before it and is not in the table.
      - Its time points (rejected)
    * - cell_write
      - 1000
-     - 207.1
-     - 23.6 (ss_cold_vdd_0.75_sample_58)
-     - 3388
-     - 968 (214)
+     - 231.5
+     - 21.5 (ff_hot_vdd_0.75_sample_113)
+     - 4095
+     - 1199 (284)
    * - column_read
      - 150
-     - 35.8
-     - 22.8 (ss_cold_sample_3)
-     - 3249
-     - 835 (248)
+     - 26.7
+     - 14.3 (ss_cold_sample_24)
+     - 3354
+     - 853 (249)
    * - macro
      - 6
-     - 255.0
-     - 2678.1 (sf_cold)
-     - 116271
-     - 29522 (7977)
+     - 158.2
+     - 1745.6 (ff_hot)
+     - 101032
+     - 31552 (4229)
    * - powerdown
      - 5
-     - 22.4
-     - 286.4 (ff_hot)
-     - 10015
-     - 2802 (626)
+     - 18.9
+     - 239.2 (ff_hot)
+     - 13634
+     - 5146 (310)
    * - sense_offset
      - 
      - 
@@ -55,11 +51,18 @@ about a minute of wall time before it and is not in the table.
      -
 
 sense_offset prints no ngspice counts: its deck runs a search of short transients and no
-``rusage`` line, so its cost is not in the table. It now holds the extracted column, and a nominal
-run at tt took about 6 s of wall time (``time signoff sim ... sense_offset --corner tt --samples 0``,
-against about 2 s with the schematic amplifier), so its 250 runs cost about 25 CPU-minutes.
+``rusage`` line, so its cost is not in the table. A nominal run at tt took about 6 s of wall time
+with the extracted column (``time signoff sim ... sense_offset --corner tt --samples 0``), so its
+250 runs cost about 25 CPU-minutes.
 
-Against the architecture's CPU table the counted benches take about 520 CPU-minutes (about 545 with
+The whole-macro decks hold the time step to 0.2 ns at a 2 fC charge tolerance (design notes, "The
+macro run at ss_cold stopped as the sense amplifiers fired"). Against the old step control (a 2 ns
+ceiling at 0.5 fC) that cut a run from about 116,000 Newton iterations to 83,000 to 101,000, and
+the six runs from 255.0 CPU-minutes (clean-clone CI run of commit a0bc54e, with the ss_cold run
+stopped three quarters through) to 158.2. cell_write grew from 12.4 to 13.9 s a run on average,
+because it now carries ctrl's gates and ``wrsel`` and its writes are 12 ns apart instead of 9.
+
+Against the architecture's CPU table the counted benches take about 435 CPU-minutes (about 460 with
 sense_offset), against 360 for all of CI, and no run may take over 20 CPU-minutes:
 
 .. list-table::
@@ -72,27 +75,26 @@ sense_offset), against 360 for all of CI, and no run may take over 20 CPU-minute
      - CPU-minutes, measured
    * - macro (five corners and 0.7 V)
      - 20 min
-     - 38.2 to 44.6 min (38.2 is the stopped ss_cold run)
+     - 24.1 to 29.1 min
      - 120
-     - 255.0
+     - 158.2
    * - powerdown
      - 6 min
-     - at most 4.8 min
+     - at most 4.0 min
      - 30
-     - 22.4
+     - 18.9
    * - cell_write
      - 3 s
-     - 12.4 s on average (23.6 s at most)
+     - 13.9 s on average (21.5 s at most)
      - 50
-     - 207.1
+     - 231.5
    * - column_read
      - 6 s
-     - 14.3 s on average (22.8 s at most)
+     - 10.7 s on average (14.3 s at most)
      - 15
-     - 35.8
+     - 26.7
 
-The whole-macro runs are the floor of the wall time. At the 0.5 fC charge tolerance that every
-corner needs (see the design notes), a run takes about 30 Newton iterations per simulated
+The whole-macro runs are the floor of the wall time, at about 25 Newton iterations per simulated
 nanosecond, mostly over the first 35 ns of each access cycle, where one gate transition follows
-another. cell_write takes about 3,100 iterations over some 560 PSP devices, about 3 ms each. Both are
-open in ``signoff/pending`` (``ci_cost``).
+another. Its longest cell_write run took 4,095 Newton iterations. Both are open in
+``signoff/pending`` (``ci_cost``).

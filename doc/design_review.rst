@@ -161,7 +161,7 @@ R14 to R17, and a review of the drawn column R18 to R22.
        whole-macro decks hold the time step to 0.2 ns with a charge tolerance of 2 fC.
      - macro at five corners and at 0.7 V (tt and ss_cold), powerdown at five corners
      - Met with the step ceiling: the macro runs to its end with errors 0 at five corners and at tt
-       at 0.7 V, and access_ns is 20.60 ns at ss_cold (nominal runs of this design before CI). At
+       at 0.7 V, and access_ns is 20.60 ns at ss_cold (the clean-clone CI run of commit 575186f). At
        ss_cold at 0.7 V, outside the specification, it runs to its end with every read late (design
        notes). Without the ceiling the latch still fires inside one step, so the circuit fix stays
        open for the redrawn amplifier
@@ -181,8 +181,8 @@ R14 to R17, and a review of the drawn column R18 to R22.
      - macro: wsel_lead_ns (row write_select_lead, at least 0.5 ns) and write0_flip_t1 at every
        corner; cell_write's rows on the design's select path
      - Met: the least lead is 0.56 ns at ff_hot and 1.20 to 2.74 ns at the other corners, the
-       latest write of 0 flips at 0.15 to 0.38 T1, and cell_write's four rows are 0 at five corners
-       nominally and in 40 samples at ss_cold and sf_cold (runs of this design before CI)
+       latest write of 0 flips at 0.15 to 0.37 T1 (nominal), and cell_write's four rows are 0 in
+       200 samples at each of the five corners (the clean-clone CI run of commit 575186f)
    * - C1
      - high
      - CS could only act by gating the access clock, and a plain CLK and CS gate starts an access

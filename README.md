@@ -38,44 +38,45 @@ stay on VDD and keep the data.
 
 The macro's benches simulate the drawn column's extracted netlist (the other blocks are transistor
 level with estimated wire loads). The figures below come from the clean-clone `.ci/run` of commit
-a0bc54e, which took 4,438 s of wall time and ended `SIGNOFF PASS` for the column and `SIGNOFF FAIL`
-for crossvt7: the macro run at ss_cold stopped, which `signoff/pending` holds, and 168 of the 200
-cell_write runs at ss_cold were refused by the bench's own precharge check. Commit ced5faa gives
-the bench's writes 9 ns of precharge instead of 6; before it went into CI, 40 samples of cell_write
-at ss_cold passed the check with every write row at 0 (`signoff sim ... cell_write --corner ss_cold
---samples 40`).
-Mismatch rows give the least or the sigma over their samples. `signoff/pending` holds every row
-that is not met and every part that is not built yet.
+575186f, which took 3,711 s of wall time and ended `SIGNOFF PASS` for the column and `SIGNOFF OPEN`
+for crossvt7: every row that failed there is in `signoff/pending`. Mismatch rows give the least or
+the sigma over their samples. `signoff/pending` holds every row that is not met and every part that
+is not built yet.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
 | pattern_typical (macro.errors) | 0 | 0 | tt | met |
-| pattern (macro.errors) | 0 | 0 at tt, ff_hot, sf_cold, fs_hot; the ss_cold run stops at 2,873.8 ns | five corners | open (pending) |
-| access_time (macro.access_ns) | at most 25 ns | 11.38 ns at sf_cold, 8.19 at tt, 3.76 at ff_hot; not measured at ss_cold (19.63 ns in the power-down bench's reads there) | | open (pending) |
-| wake_read (powerdown.wake_ns) | at most 400 ns | 268.6 ns | ss_cold (252.8 to 268.6 over five corners) | met |
-| bitline_split (column_read.split_mv, least of 30) | budget 90 mV | 116.5 mV | ss_cold | met (stretch row) |
-| sense_offset_sigma (sense_offset.offset_mv, 50 samples) | budget 15 mV | 12.57 mV | tt (11.90 to 12.57) | met (stretch row) |
-| split_over_offset (goal) | at least 6 | 9.27 | least split over largest sigma | met |
-| write_margin (cell_write.write_fails, 200 samples) | 0 | 0 | tt, ff_hot, sf_cold, fs_hot (ss_cold: 0 in 40 samples after the fix) | met there |
-| half_select (cell_write.halfselect_flips, 200 samples) | 0 | 0 | as above | met there |
-| read_energy (macro.read_energy_fj) | at most 400 fJ | 554.9 fJ | tt | missed (pending) |
-| powerdown_current (powerdown.pd_current_ua) | at most 2 uA | 0.472 uA | ff_hot | met |
+| pattern (macro.errors) | 0 | 0 | five corners | met |
+| access_time (macro.access_ns) | at most 25 ns | 20.60 ns at ss_cold, 11.95 at sf_cold, 10.30 at fs_hot, 8.62 at tt, 3.95 at ff_hot | five corners | met |
+| wake_read (powerdown.wake_ns) | at most 400 ns | 269.5 ns | ss_cold (253.0 to 269.5 over five corners) | met |
+| bitline_split (column_read.split_mv, least of 30) | budget 90 mV | 119.0 mV | ss_cold | met (stretch row) |
+| sense_offset_sigma (sense_offset.offset_mv, 50 samples) | budget 15 mV | 12.77 mV | tt (11.74 to 12.77) | met (stretch row) |
+| split_over_offset (goal) | at least 6 | 9.32 | least split over largest sigma | met |
+| write_margin (cell_write.write_fails, 200 samples) | 0 | 0 | five corners | met |
+| half_select (cell_write.halfselect_flips, 200 samples) | 0 | 0 | five corners | met |
+| read_energy (macro.read_energy_fj) | at most 400 fJ | 571.8 fJ | tt | missed (pending) |
+| powerdown_current (powerdown.pd_current_ua) | at most 2 uA | 0.470 uA | ff_hot | met |
 | powerdown_retention (powerdown.errors) | 0 | 0 | five corners | met |
 | model_access, sequencer rows | | not built | | pending |
-| pattern_0v7 (stretch) | 0 | 0 (access 14.12 ns) | tt, 0.7 V | met (stretch) |
-| read_energy_stretch | at most 200 fJ | 554.9 fJ | tt | missed (stretch) |
+| pattern_0v7 (stretch) | 0 | 0 (access 14.83 ns) | tt, 0.7 V | met (stretch) |
+| read_energy_stretch | at most 200 fJ | 571.8 fJ | tt | missed (stretch) |
 
 Rows of the design review, held in the project's configuration:
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| write_t2_short (cell_write.write_fails_short_t2) | 0 | 0 in 200 samples at tt, ff_hot, sf_cold and fs_hot | met there |
-| halfselect_short (cell_write.halfselect_flips_short) | 0 | 0 in 200 samples at tt, ff_hot, sf_cold and fs_hot | met there |
+| write_t2_short (cell_write.write_fails_short_t2) | 0 | 0 in 200 samples at five corners | met |
+| halfselect_short (cell_write.halfselect_flips_short) | 0 | 0 in 200 samples at five corners | met |
 | read_disturb (column_read.disturb_flips) | 0 | 0 in 30 samples at five corners | met |
-| wl_peak (powerdown.wl_peak_mv) | at most 50 mV | 6.35 mV (sf_cold) | met |
-| data_line_split (column_read.dl_split_mv, least of 30) | 90 mV | 113.3 mV (ss_cold) | met (stretch) |
-| dl_split_over_offset (goal) | at least 6 | 9.01 | met |
+| write_select_lead (macro.wsel_lead_ns) | at least 0.5 ns | 0.564 ns at ff_hot, 1.20 to 2.74 ns elsewhere | met |
+| wl_peak (powerdown.wl_peak_mv) | at most 50 mV | 6.74 mV (sf_cold) | met |
+| data_line_split (column_read.dl_split_mv, least of 30) | 90 mV | 115.7 mV (ss_cold) | met (stretch) |
+| dl_split_over_offset (goal) | at least 6 | 9.06 | met |
 
+The macro bench also prints the latest flip of a write of 0 against T1 (write0_flip_t1): 0.15 at
+ff_hot to 0.37 at ss_cold in that run, within the architecture's budget of half of T1. The whole-macro
+decks hold the time step to 0.2 ns, without which the run at ss_cold stops as the sense amplifiers
+fire (`doc/design_notes.rst`, "The macro run at ss_cold stopped as the sense amplifiers fired").
 
 The read energy by block, the crossings of the ranges and the CPU cost of each bench are in
 `doc/energy.rst`, `doc/crossings.rst` and `doc/cpu.rst`.
@@ -96,19 +97,20 @@ dummy gates tied to VSS, and the two latch nodes lie on rows beside one half of 
 `signoff/column.toml` checks the column in the kit's DRC deck, matches it against `spice/column.sp`
 and simulates the extracted netlist (capacitance only) in a short bench, a write of 0 and reads of 1
 and 0 with the controls from sources through two inverters each. The figures below are from
-`signoff run signoff/column.toml` on this commit (nominal, no mismatch).
+`signoff run signoff/column.toml` in the clean-clone `.ci/run` of commit 575186f (nominal, no
+mismatch).
 
 | Check or row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | DRC (kit deck, no density) | 0 errors | 0 | | | met |
 | LVS against spice/column.sp | match | match | | | met |
-| LU.b, own script (`make rules`) | N+ within 20 um of a tie | 9.887 um | | | met |
+| LU.b, own script (`make rules`) | N+ within 20 um of a tie | 9.886 um | | | met |
 | wide-metal spacing, own script | 0 violations | 0 | | | met |
 | column_write_read (column.errors) | 0 | 0 | 0 | 0 | met |
-| column_split (column.dl_split_mv) | at least 90 mV | 284.5 | 178.9 | 419.2 | met |
+| column_split (column.dl_split_mv) | at least 90 mV | 281.5 | 176.8 | 404.8 | met |
 
 In the extraction of that run (tt) the bitlines carry 14.4 and 14.5 fF of wiring, the read pair
-8.1 and 7.3 fF, the write pair 17.9 and 13.5 fF and the latch nodes 7.3 and 7.2 fF.
+8.1 and 7.3 fF, the write pair 17.9 and 13.5 fF and the latch nodes 7.9 and 8.1 fF.
 `signoff/crossvt7.toml` holds the column's layout key, so every bench that holds the column (macro,
 powerdown, column_read, sense_offset) simulates this extracted netlist. The undrawn legs and
 cell_write, which builds its row from the blocks' parts, take the drawn figures as wire estimates.
@@ -129,7 +131,7 @@ Two commands do the work on a fresh machine that has the tools below:
 | `make sim` | runs the macro bench at the typical corner and prints its figures |
 | `make test` | the test command: the pytest tests of the project's scripts, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
 
-`make sim` takes about 40 minutes on one core. `make crossings` runs cell_write, column_read and
+`make sim` takes about 30 minutes on one core. `make crossings` runs cell_write, column_read and
 sense_offset without mismatch at the crossings of the ranges (slow and hot at 0.75 V, fast and cold,
 and the two mixed corners at 0.9 V) for doc/crossings.rst. `make macro`, `make powerdown`, `make column_read`, `make sense_offset` and `make cell_write` run one
 bench at one corner (`CORNER=ss_cold make cell_write`). `make netlists` types out the generated

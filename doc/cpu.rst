@@ -57,7 +57,7 @@ with the extracted column (``time signoff sim ... sense_offset --corner tt --sam
 
 The whole-macro decks hold the time step to 0.2 ns at a 2 fC charge tolerance (design notes, "The
 macro run at ss_cold stopped as the sense amplifiers fired"). Against the old step control (a 2 ns
-ceiling at 0.5 fC) that cut a run from about 116,000 Newton iterations to 83,000 to 101,000, and
+ceiling at 0.5 fC) that cut the longest run from 116,271 Newton iterations to 101,032, and
 the six runs from 255.0 CPU-minutes (clean-clone CI run of commit a0bc54e, with the ss_cold run
 stopped three quarters through) to 158.2. cell_write grew from 12.4 to 13.9 s a run on average,
 because it now carries ctrl's gates and ``wrsel`` and its writes are 12 ns apart instead of 9.

@@ -556,7 +556,7 @@ stacked PMOS) feeds the four select NAND2s and a two-stage buffer for WEN, and e
 4.8 um PMOS. A first cut with 2.4 um gave a lead of 2.20 ns at ss_cold but only 0.26 ns at tt on
 select 0 against 1.21 ns on select 1. The drawn select line sat at 0.70 V for 0.5 ns while the write
 pair and the bitline fell under the mux: the mux channels and the extracted wire's coupling to BL,
-BLB, WDL and WDLB (5.3 fF a column) drew about 40 fC near the top of its rise, and the 2.4 um PMOS
+BLB, WDL and WDLB (5.3 fF a column) drew, by our estimate, about 40 fC near the top of its rise, and the 2.4 um PMOS
 was then in its linear region. With the final sizes the short deck gives a least lead of 1.21 ns at
 tt, 2.77 at ss_cold and 0.57 at ff_hot, and every write of 0 flips in phase 1, at 0.24, 0.33 and
 0.15 T1. A write of 1 still finishes in phase 2 (1.08 to 1.10 T1), as the write assist intends.
@@ -567,9 +567,11 @@ fall (its first gate is a NOR2 of acc and wen). cell_write then found a bitline 
 next write began 9 ns later, so its writes are now 12 ns apart. The macro leaves more than 25 ns.
 
 cell_write now takes its precharge, WEN and WSEL from copies of ctrl's gates and ``wrsel`` on a bench
-acc, with each judged word line placed as long after acc as wlgen's in the macro. Its four rows stay
-at 0 nominally at all five corners at 0.75 V, with a WSEL lead of 1.19 ns (ff_hot) to 3.46 ns
-(ss_cold). The macro bench prints the least lead across its writes (wsel_lead_ns, the row
+acc, with each judged word line placed as long after acc as wlgen's in the macro. Nominal ``signoff
+sim`` runs of cell_write at 0.75 V gave its four rows 0 at all five corners, with a WSEL lead of
+1.19 ns (ff_hot) to 3.46 ns (ss_cold). The clean-clone CI run of commit 575186f gave them 0 in 200
+samples at each corner. The copies of ctrl's gates in cell_write and column_read must follow ctrl
+when it changes. The macro bench prints the least lead across its writes (wsel_lead_ns, the row
 write_select_lead) and the latest flip of a write of 0 against T1 (write0_flip_t1).
 
 The macro run at ss_cold stopped as the sense amplifiers fired
@@ -587,19 +589,21 @@ A copy of that run which saved the sense amplifiers' nodes stopped at the same i
 what happens. SAE rises slowly at ss_cold, from 0.04 to 0.67 V in the last 1.4 ns. While it
 passes between the tail PMOS's threshold and the tail NMOS's, neither holds the tail. The tail is
 pumped to 0.83 V through both gates' overlap, and the latch nodes go to 0.76 V. Inside the set and
-reset NOR3s, whose stacked PMOS are all off between reads, the internal node reaches 0.92 V, 170 mV
+reset NOR3s, whose stacked PMOS are all off between reads, the internal node reaches 0.93 V, about 180 mV
 above VDD. Then the tail NMOS turns on and the latch fires inside one 0.25 ns step. The PSP devices
 get no Newton limiting, and ngspice retries a failed step from the failed iterate, so the run ends.
 
 The whole-macro decks now hold the step to 0.2 ns and take a charge tolerance of 2 fC. The macro
 ran to its end at all five corners with errors 0, and at tt at 0.7 V as well (nominal ``signoff
-sim`` runs of a copy of the macro deck that differs from the committed one only in its comments).
+sim`` runs of a copy of the macro deck that differs from the committed one only in its comments,
+and again in the clean-clone CI run of commit 575186f).
 At ss_cold at 0.75 V it took 84,003 Newton iterations,
 against 119,811 for the old step control at the same corner. The access time there is 20.60 ns.
-Powerdown at ss_cold also ran through. The next step is in the circuit, with the redrawn sense
+Powerdown ran through at all five corners in that CI run. The next step is in the circuit, with the redrawn sense
 amplifier: a sharper SAE edge and a tail that is released only once the tail NMOS conducts.
 
 At ss_cold and 0.7 V, outside the specification, the run now goes through, but every read is
-counted wrong (402 errors, no cell wrong at the end). The reads are right but late: the word line
-rises 13.4 ns after the edge against 8.9 ns at 0.75 V, and Q settles about 31 ns after the edge,
+counted wrong (402 errors, no cell wrong at the end; a nominal ``signoff sim`` run of the same
+copy at 0.7 V). The reads are right but late: the word line rises 13.4 ns after the edge, against
+8.9 ns at 0.75 V in the seven-cycle deck, and Q settles about 31 ns after the edge,
 after the bench's strobe at 25 ns. At 20 MHz the data would still be valid before the next edge.

@@ -140,7 +140,8 @@ def first_crossing(time, values, level, start, stop, direction):
 
 def write_timing(schedule, waves, cell_waves, vdd):
     """Least lead of the selected WSEL (90%) over the word line (50%) across the writes, and the
-    latest flip of a write of 0 as a fraction of its T1 (WL to WLRB, both at 50%)."""
+    latest flip of a write of 0 as a fraction of its T1 (WL to WLRB, both at 50%). The select must
+    be down when the write's cycle starts."""
     time = waves["time"]
     edges = clock_edges(waves, schedule, vdd)
     cycles = schedule["cycles"]
@@ -155,10 +156,9 @@ def write_timing(schedule, waves, cell_waves, vdd):
         if word_line is None:
             continue  # a missing word-line pulse is counted by judge
         wsel = waves[f"v(xmac.wsel{select})"]
-        if value_at(time, wsel, start) >= 0.9 * vdd:
-            up = start
-        else:
-            up = first_crossing(time, wsel, 0.9 * vdd, start, stop, 1)
+        if value_at(time, wsel, start) >= vdd / 2:
+            raise WaveError(f"v(xmac.wsel{select}) already up at the write at {start:.4g} s")
+        up = first_crossing(time, wsel, 0.9 * vdd, start, stop, 1)
         # a select that never comes up in the cycle leads by less than the whole cycle
         leads.append(word_line - (stop if up is None else up))
 
@@ -174,9 +174,11 @@ def write_timing(schedule, waves, cell_waves, vdd):
                 if f"v({node})" not in cell_waves:
                     raise WaveError(f"no wave of {node}, written at {start:.4g} s")
             difference = cell_waves[f"v({q})"] - cell_waves[f"v({qb})"]
+            if value_at(cell_waves["time"], difference, word_line) <= 0:
+                continue  # the cell already holds 0
             flip = first_crossing(cell_waves["time"], difference, 0.0, word_line, stop, -1)
-            if flip is not None:
-                flips.append((flip - word_line) / t1)
+            # a cell that has not flipped by the cycle's end counts as flipping there
+            flips.append(((stop if flip is None else flip) - word_line) / t1)
     if not leads:
         raise WaveError("no write with a word-line pulse")
     return {"wsel_lead_ns": min(leads) * 1e9,

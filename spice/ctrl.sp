@@ -75,7 +75,8 @@ xao aclkb aclk vddp vdd vss inv wn=0.3u wp=0.6u
 
 * precharge: about 60 PMOS gates and the array-wide wire
 * After a write, precharge waits for wen to fall. At ss_cold wen is still up 2 ns after acc, and the
-* precharge then fought the write driver through the open mux.
+* precharge then fought the write driver through the open mux. The NOR2's stacked PMOS is 1.2u, twice
+* the 0.6u of the inverter it replaced.
 xpr1 acc wen prebn vddp vdd vss nor2 wn=0.3u wp=1.2u
 xpr2 prebn preb vddp vdd vss inv wn=0.6u wp=1.2u
 xwpreb preb vss cparasitic c=20f
@@ -116,10 +117,12 @@ xq3b q3n iso q3 vdd vdd vss nor2 wn=0.3u wp=0.6u
 .subckt wrsel aclkb wrb s0 s1 s2 s3 wen wsel0 wsel1 wsel2 wsel3 vdd vddp vss
 
 * write enable
-* wenx drives the four select NAND2s and the wen buffer (7.6 um of gate), and its rise starts the
+* wenx drives the four select NAND2s and the wen buffer (8.4 um of gate), and its rise starts the
 * select, so the NOR2's stacked PMOS is 3.2u. wen carries the four write drivers' enables (55 um of
 * gate) and the wire across the array, so the buffer steps up about five times a stage. The old
-* single NOR2 with 1.2u PMOS took 15 ns to raise wen at ss_cold, after WL had fallen.
+* single NOR2 with 1.2u PMOS took 15 ns to raise wen at ss_cold, after WL had fallen. Precharge waits
+* for wen to fall, so the NOR2's NMOS (0.6u) and the buffer's first PMOS (1.6u) set how soon after
+* acc it starts: wen falls about 2 ns after acc at ss_cold.
 xwenx aclkb wrb wenx vddp vdd vss nor2 wn=0.6u wp=3.2u
 xwenb wenx wenxb vddp vdd vss inv wn=0.4u wp=1.6u
 xwen wenxb wen vddp vdd vss inv wn=2u wp=4u
@@ -128,8 +131,9 @@ xwwen wen vss cparasitic c=8f
 * column selects
 * A wsel line drives the write-mux gates of four columns (17.8 um) and its wire, about 30 fF. Near the
 * top of its rise the mux channels and the drawn wire's coupling to the falling write pair and
-* bitline draw about 40 fC. With a 2.4u PMOS the line sat at 0.70 V for 0.5 ns at tt and reached 90%
-* only 0.26 ns before WL, so the PMOS is 4.8u.
+* bitline draw about 40 fC (our estimate). With a 2.4u PMOS the line sat at 0.70 V for 0.5 ns at tt and reached 90%
+* only 0.26 ns before WL, so the PMOS is 4.8u, and the NAND2 stack that pulls its gate down is 1.2u.
+* The line's fall is not timed, as the write drivers are off once wen has fallen.
 xw0 s0 wenx wselb0 vddp vdd vss nand2 wn=1.2u wp=0.4u
 xw1 s1 wenx wselb1 vddp vdd vss nand2 wn=1.2u wp=0.4u
 xw2 s2 wenx wselb2 vddp vdd vss nand2 wn=1.2u wp=0.4u

@@ -22,8 +22,8 @@ xpb b a vddp vdd sg13_lv_pmos w=0.3u l=0.13u
 xna a b tail vss sg13_lv_nmos w=0.8u l=0.3u
 xnb b a tail vss sg13_lv_nmos w=0.8u l=0.3u
 xtail tail sae vss vss sg13_lv_nmos w=0.6u l=0.13u
-* The tail is held at VDDP between reads instead of floating, where sae and preb kicked it above VDD.
-* A minimum PMOS restores it well within the precharge.
+* The tail is held at VDDP between reads, where it floated and was seen at 0.86 V at ss_cold. While
+* SAE rises, this PMOS is off before the tail NMOS conducts, so the tail still floats for a moment.
 xtailp tail sae vddp vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * output latch, set and reset only while sae is high

@@ -333,3 +333,29 @@ def test_cell_waves_read_from_every_part(tmp_path):
         load_cell_waves(tmp_path, "macro")
     with pytest.raises(WaveError):
         load_cell_waves(tmp_path, "powerdown")
+
+
+def test_select_already_up_at_the_write_fails():
+    sched = write_schedule([(10e-9, 5, 0b1010)])
+    waves, cells = write_waves(sched, [1.0e-9])
+    waves["v(xmac.wsel1)"] = np.full_like(waves["time"], VDD)
+    with pytest.raises(WaveError):
+        write_timing(sched, waves, cells, VDD)
+
+
+def test_write_of_0_that_never_flips_counts_at_the_cycle_end():
+    sched = write_schedule([(10e-9, 5, 0b1010)])
+    waves, cells = write_waves(sched, [1.0e-9])
+    cells["v(c5_0.q)"] = np.full_like(cells["time"], VDD)
+    cells["v(c5_0.qb)"] = np.zeros_like(cells["time"])
+    timing = write_timing(sched, waves, cells, VDD)
+    # from WL at 2.1 ns to the cycle's end 50 ns after the edge, over T1 of 2 ns
+    assert timing["write0_flip_t1"] == pytest.approx((50 - 2.1) / 2, abs=0.05)
+
+
+def test_cell_already_at_0_is_not_timed():
+    sched = write_schedule([(10e-9, 5, 0b1010)])
+    waves, cells = write_waves(sched, [1.0e-9])
+    cells["v(c5_0.q)"] = np.zeros_like(cells["time"])
+    cells["v(c5_0.qb)"] = np.full_like(cells["time"], VDD)
+    assert write_timing(sched, waves, cells, VDD)["writes0_timed"] == 1

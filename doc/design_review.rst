@@ -5,7 +5,7 @@ The plan was reviewed before design work by reading the specification and the pl
 simulated in that review. Each finding below names its failing case, the fix that is in the design,
 and the bench or run that covers it. The status says whether that bench has shown the fix at the
 corners where it runs. A second reading of the plan added the cases C1 and C2, a review of the first landing added
-R14 to R17, and a review of the drawn column R18 to R22.
+R14 to R17, a review of the drawn column R18 to R22, and a reading of the results D1.
 
 .. list-table::
    :header-rows: 1
@@ -183,6 +183,12 @@ R14 to R17, and a review of the drawn column R18 to R22.
      - Met: the least lead is 0.56 ns at ff_hot and 1.20 to 2.74 ns at the other corners, the
        latest write of 0 flips at 0.15 to 0.37 T1 (nominal), and cell_write's four rows are 0 in
        200 samples at each of the five corners (the clean-clone CI run of commit 575186f)
+   * - D1
+     - medium
+     - The access time named no load on Q, though the Q stage slows with its load. Fix: the
+       README's results name the benches' Q load.
+     - README, Results
+     - Done in the documents; nothing was simulated for it
    * - C1
      - high
      - CS could only act by gating the access clock, and a plain CLK and CS gate starts an access

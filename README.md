@@ -41,7 +41,9 @@ level with estimated wire loads). The figures below come from the clean-clone `.
 575186f, which took 3,711 s of wall time and ended `SIGNOFF PASS` for the column and `SIGNOFF OPEN`
 for crossvt7: every row that failed there is in `signoff/pending`. Mismatch rows give the least or
 the sigma over their samples. `signoff/pending` holds every row that is not met and every part that
-is not built yet.
+is not built yet. Access and wake times are for a Q load of one inverter of `spice/gates.sp`
+(0.15 um NMOS, 0.3 um PMOS, both 0.13 um long) and 5 fF of wire on each Q pin, the load that the
+macro and power-down benches give them; a heavier load on Q makes the access longer.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
